@@ -25,4 +25,22 @@ XCH half vssa cap_cmim w=36u l=36u   $ 2 pF on the 1 Mohm tap, corner near 80 kH
 
 * VCM FOLLOWER
 XFOLLOW half vcm vcm ibf vdda vssa ota
+
+* ESTIMATED WIRING
+* Links between the resistor segments about 1 fF, nodes inside the block 1 to 5 fF. The lines to the OTAs
+* and the clocks are estimated in the channel.
+XWibias ibias vssa cparasitic c=5f   $ gate line of all six mirror units
+XWib1 ib1 vssa cparasitic c=1f
+XWib2 ib2 vssa cparasitic c=1f
+XWib3 ib3 vssa cparasitic c=1f
+XWib4 ib4 vssa cparasitic c=1f
+XWibf ibf vssa cparasitic c=3f
+XWtop1 top1 vssa cparasitic c=1f
+XWtop2 top2 vssa cparasitic c=1f
+XWtop3 top3 vssa cparasitic c=1f
+XWhalf half vssa cparasitic c=3f
+XWbottom1 bottom1 vssa cparasitic c=1f
+XWbottom2 bottom2 vssa cparasitic c=1f
+XWbottom3 bottom3 vssa cparasitic c=1f
+XWvcm vcm vssa cparasitic c=5f
 .ends bias

@@ -26,4 +26,66 @@ XRECT v1 vcm cinp cinn rs clk p1s p2s p2d ten cmpa vdda vssa rectifier
 
 * ENVELOPE
 XENV rs env vcm p1e p1d p2e p2d rsth ib3 vdda vssa envelope
+
+* ESTIMATED WIRING
+* Routes between blocks at about 0.1 fF per um, on top of each block's own estimate: 5 to 10 fF from a pin
+* or between neighbours, 15 to 20 fF across the core, 30 to 40 fF for the phases and vcm, which reach every block.
+* The unused complements of the shifters end at their shifter.
+XWp1 p1 vssa cparasitic c=5f
+XWp2 p2 vssa cparasitic c=5f
+XWrst rst vssa cparasitic c=5f
+XWtest_en test_en vssa cparasitic c=5f
+XWtest_sel test_sel vssa cparasitic c=5f
+XWtrim0 trim0 vssa cparasitic c=5f
+XWtrim1 trim1 vssa cparasitic c=5f
+XWtrim2 trim2 vssa cparasitic c=5f
+XWtrim3 trim3 vssa cparasitic c=5f
+XWp1h p1h vssa cparasitic c=5f
+XWp2h p2h vssa cparasitic c=5f
+XWrsth rsth vssa cparasitic c=20f
+XWten ten vssa cparasitic c=15f
+XWtsl tsl vssa cparasitic c=10f
+XWt0 t0 vssa cparasitic c=5f
+XWt1 t1 vssa cparasitic c=5f
+XWt2 t2 vssa cparasitic c=5f
+XWt3 t3 vssa cparasitic c=5f
+XWcmpa cmpa vssa cparasitic c=5f
+XWcmp cmp vssa cparasitic c=5f
+XWibias ibias vssa cparasitic c=5f
+XWvcm vcm vssa cparasitic c=40f
+XWib1 ib1 vssa cparasitic c=20f
+XWib2 ib2 vssa cparasitic c=20f
+XWib3 ib3 vssa cparasitic c=20f
+XWib4 ib4 vssa cparasitic c=15f
+XWp1e p1e vssa cparasitic c=30f
+XWp1d p1d vssa cparasitic c=30f
+XWp2e p2e vssa cparasitic c=30f
+XWp2d p2d vssa cparasitic c=30f
+XWp1s p1s vssa cparasitic c=10f
+XWp2s p2s vssa cparasitic c=10f
+XWclk clk vssa cparasitic c=20f
+XWtsel tsel vssa cparasitic c=10f
+XWth1 th1 vssa cparasitic c=15f
+XWth2 th2 vssa cparasitic c=15f
+XWth3 th3 vssa cparasitic c=15f
+XWth4 th4 vssa cparasitic c=15f
+XWth5 th5 vssa cparasitic c=15f
+XWth6 th6 vssa cparasitic c=15f
+XWth7 th7 vssa cparasitic c=15f
+XWth8 th8 vssa cparasitic c=15f
+XWth9 th9 vssa cparasitic c=15f
+XWth10 th10 vssa cparasitic c=15f
+XWth11 th11 vssa cparasitic c=15f
+XWth12 th12 vssa cparasitic c=15f
+XWth13 th13 vssa cparasitic c=15f
+XWth14 th14 vssa cparasitic c=15f
+XWth15 th15 vssa cparasitic c=15f
+XWvin vin vssa cparasitic c=10f
+XWv1 v1 vssa cparasitic c=20f
+XWenv env vssa cparasitic c=20f
+XWvtest vtest vssa cparasitic c=10f
+XWcinp cinp vssa cparasitic c=5f
+XWcinn cinn vssa cparasitic c=5f
+XWatest atest vssa cparasitic c=10f
+XWrs rs vssa cparasitic c=10f
 .ends channel

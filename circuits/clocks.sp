@@ -89,4 +89,46 @@ XMP47 tsel store vdda vdda sg13_hv_pmos w=1u l=0.4u ng=1 as=0.34p ad=0.34p ps=2.
 XMN48 hold tsel vssa vssa sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMP48 hold tsel vdda vdda sg13_hv_pmos w=1u l=0.4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XTHOLD hold store clklocal clkb vdda vssa tgate   $ closes the loop while clk is high
+
+* ESTIMATED WIRING
+* About 0.15 fF per um of metal: 0.5 fF for a stack node, 1 to 2 fF for a gate output, 3 fF for a bias line
+* across the block. The outputs carry only their piece inside the block; the channel holds their long routes.
+XWib ib vssa cparasitic c=3f
+XWnb nb vssa cparasitic c=3f
+XWp1 p1 vssa cparasitic c=1f
+XWp1b p1b vssa cparasitic c=2f
+XWp1src p1src vssa cparasitic c=0.5f
+XWp1snk p1snk vssa cparasitic c=0.5f
+XWp1ramp p1ramp vssa cparasitic c=1.5f   $ lengthens the 0.2 us delay by about 3%
+XWp1db p1db vssa cparasitic c=2f
+XWp1d p1d vssa cparasitic c=1f
+XWp1e p1e vssa cparasitic c=1f
+XWp1e_mid p1e_mid vssa cparasitic c=0.5f
+XWp1s p1s vssa cparasitic c=1f
+XWp1s_mid p1s_mid vssa cparasitic c=0.5f
+XWp2 p2 vssa cparasitic c=1f
+XWp2b p2b vssa cparasitic c=2f
+XWp2src p2src vssa cparasitic c=0.5f
+XWp2snk p2snk vssa cparasitic c=0.5f
+XWp2ramp p2ramp vssa cparasitic c=1.5f   $ matched to p1ramp, so both phases keep the same delay
+XWp2db p2db vssa cparasitic c=2f
+XWp2d p2d vssa cparasitic c=1f
+XWp2e p2e vssa cparasitic c=1f
+XWp2e_mid p2e_mid vssa cparasitic c=0.5f
+XWp2s p2s vssa cparasitic c=1f
+XWp2s_mid p2s_mid vssa cparasitic c=0.5f
+XWclkb clkb vssa cparasitic c=2f
+XWclk_mid clk_mid vssa cparasitic c=0.5f
+XWclklocal clklocal vssa cparasitic c=1.5f
+XWclk clk vssa cparasitic c=1f
+XWqa qa vssa cparasitic c=1f
+XWqa_mid qa_mid vssa cparasitic c=0.5f
+XWqab qab vssa cparasitic c=1f
+XWqab_mid qab_mid vssa cparasitic c=0.5f
+XWten ten vssa cparasitic c=1f
+XWdata_mid data_mid vssa cparasitic c=0.5f
+XWdatab datab vssa cparasitic c=1f
+XWstore store vssa cparasitic c=1f
+XWtsel tsel vssa cparasitic c=1f
+XWhold hold vssa cparasitic c=1f
 .ends clocks

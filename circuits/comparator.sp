@@ -48,4 +48,24 @@ XMB3N outp lpb vssa vssa sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1
 XMB4P outn lnb vdda vdda sg13_hv_pmos w=1u l=0.4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   $ matched to XMB3P
 XMB4N outn lnb vssa vssa sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u   $ matched to XMB3N
 
+* ESTIMATED WIRING
+* About 0.15 fF per um of metal, with 1% of each sampling capacitor for its bottom plate on sp and sn.
+* Each pair carries the same load, because 1 fF of imbalance at the latch is about 1.5 mV of offset.
+XWclk clk vssa cparasitic c=1f
+XWclkb clkb vssa cparasitic c=2f
+XWclkm clkm vssa cparasitic c=1f
+XWclkd clkd vssa cparasitic c=2f
+XWinp inp vssa cparasitic c=1f
+XWinn inn vssa cparasitic c=1f
+XWsp sp vssa cparasitic c=3f
+XWsn sn vssa cparasitic c=3f
+XWtail tail vssa cparasitic c=2f
+XWxn xn vssa cparasitic c=2f
+XWxp xp vssa cparasitic c=2f
+XWln ln vssa cparasitic c=1.5f
+XWlp lp vssa cparasitic c=1.5f
+XWlnb lnb vssa cparasitic c=1f
+XWlpb lpb vssa cparasitic c=1f
+XWoutp outp vssa cparasitic c=1f
+XWoutn outn vssa cparasitic c=1f
 .ends comparator

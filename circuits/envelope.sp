@@ -1,20 +1,3 @@
-.subckt caprow14 plus minus
-XC1 plus minus cap_cmim w=3.3u l=3.3u
-XC2 plus minus cap_cmim w=3.3u l=3.3u
-XC3 plus minus cap_cmim w=3.3u l=3.3u
-XC4 plus minus cap_cmim w=3.3u l=3.3u
-XC5 plus minus cap_cmim w=3.3u l=3.3u
-XC6 plus minus cap_cmim w=3.3u l=3.3u
-XC7 plus minus cap_cmim w=3.3u l=3.3u
-XC8 plus minus cap_cmim w=3.3u l=3.3u
-XC9 plus minus cap_cmim w=3.3u l=3.3u
-XC10 plus minus cap_cmim w=3.3u l=3.3u
-XC11 plus minus cap_cmim w=3.3u l=3.3u
-XC12 plus minus cap_cmim w=3.3u l=3.3u
-XC13 plus minus cap_cmim w=3.3u l=3.3u
-XC14 plus minus cap_cmim w=3.3u l=3.3u
-.ends caprow14
-
 .subckt envelope rs env vcm p1e p1d p2e p2d rst ib vdda vssa
 
 * LOCAL CLOCK INVERTERS
@@ -32,19 +15,7 @@ XMPrst rstb rst vdda vdda sg13_hv_pmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.
 * INTEGRATOR
 XOTA vcm s3 env ib vdda vssa ota
 XRST s3 env rst rstb vdda vssa tgate
-XF3R1 s3 env caprow14   $ 182 units, 35 Hz with one unit in and one of damping
-XF3R2 s3 env caprow14
-XF3R3 s3 env caprow14
-XF3R4 s3 env caprow14
-XF3R5 s3 env caprow14
-XF3R6 s3 env caprow14
-XF3R7 s3 env caprow14
-XF3R8 s3 env caprow14
-XF3R9 s3 env caprow14
-XF3R10 s3 env caprow14
-XF3R11 s3 env caprow14
-XF3R12 s3 env caprow14
-XF3R13 s3 env caprow14
+XCF3 s3 env cap_cmim w=1.652273u l=1199.54773u   $ 182 units as one, as in the core's array; 35 Hz with one unit in and one of damping
 
 * INPUT, bottom plate driven by the rectifier's sampling switch
 XCIN in_top rs cap_cmim w=3.3u l=3.3u

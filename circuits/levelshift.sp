@@ -10,6 +10,14 @@ XMN3 out a vssa vssa sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u
 XMP3 out a vdda vdda sg13_hv_pmos w=1u l=0.4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMN4 outb b vssa vssa sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMP4 outb b vdda vdda sg13_hv_pmos w=1u l=0.4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* ESTIMATED WIRING
+* About 0.15 fF per um of metal inside the cell; the routes to its loads are in the channel.
+XWin in vssa cparasitic c=1f
+XWa a vssa cparasitic c=1f
+XWb b vssa cparasitic c=1f
+XWout out vssa cparasitic c=1f
+XWoutb outb vssa cparasitic c=1f
 .ends levelup
 
 .subckt leveldown in out vddd vssa
@@ -20,4 +28,10 @@ XMP1 inb in vddd vddd sg13_hv_pmos w=2u l=0.4u ng=1 as=0.68p ad=0.68p ps=4.68u p
 * NMOS PUSH-PULL
 XMN2 vddd in out vssa sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u   $ follower with its gate at vdda, so it still passes the full vddd
 XMN3 out inb vssa vssa sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u   $ 0.5 pF off chip with vddd of gate drive
+
+* ESTIMATED WIRING
+* About 0.15 fF per um of metal inside the cell; the route to the pin is in the channel.
+XWin in vssa cparasitic c=1f
+XWinb inb vssa cparasitic c=1f
+XWout out vssa cparasitic c=2f
 .ends leveldown

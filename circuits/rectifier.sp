@@ -56,4 +56,40 @@ XMO8 cmpb rq o3 vdda sg13_hv_pmos w=1u l=0.4u ng=1 as=0.34p ad=0.34p ps=2.68u pd
 XMOI1 cmpa cmpb vssa vssa sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   $ drives the level shifter input
 XMOI2 cmpa cmpb vdda vdda sg13_hv_pmos w=2u l=0.4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u   $ twice the nmos
 
+* ESTIMATED WIRING
+* About 0.15 fF per um of metal: 0.5 fF for a stack node, 1 to 2 fF for a gate output or a pin's piece
+* inside the block. dp and dn, inp and inn stay equal, since they reach the comparator's latch.
+XWinp inp vssa cparasitic c=1f
+XWinn inn vssa cparasitic c=1f
+XWclk clk vssa cparasitic c=1f
+XWdp dp vssa cparasitic c=2f
+XWdn dn vssa cparasitic c=2f
+XWp1s p1s vssa cparasitic c=1f
+XWp2s p2s vssa cparasitic c=1f
+XWp2d p2d vssa cparasitic c=1f
+XWten ten vssa cparasitic c=1f
+XWrq rq vssa cparasitic c=1.5f
+XWrqb rqb vssa cparasitic c=1f
+XWra1 ra1 vssa cparasitic c=0.5f
+XWra2 ra2 vssa cparasitic c=0.5f
+XWrb1 rb1 vssa cparasitic c=0.5f
+XWrb2 rb2 vssa cparasitic c=0.5f
+XWtq tq vssa cparasitic c=1.5f
+XWtqb tqb vssa cparasitic c=1f
+XWta1 ta1 vssa cparasitic c=0.5f
+XWta2 ta2 vssa cparasitic c=0.5f
+XWtb1 tb1 vssa cparasitic c=0.5f
+XWtb2 tb2 vssa cparasitic c=0.5f
+XWsa sa vssa cparasitic c=0.5f
+XWsb sb vssa cparasitic c=1.5f
+XWs s vssa cparasitic c=1f
+XWv1 v1 vssa cparasitic c=2f
+XWvcm vcm vssa cparasitic c=1f
+XWrs rs vssa cparasitic c=1f
+XWtenb tenb vssa cparasitic c=1f
+XWcmpb cmpb vssa cparasitic c=1f
+XWo1 o1 vssa cparasitic c=0.5f
+XWo2 o2 vssa cparasitic c=0.5f
+XWo3 o3 vssa cparasitic c=0.5f
+XWcmpa cmpa vssa cparasitic c=1f
 .ends rectifier

@@ -32,4 +32,25 @@ XSN2 vtest inn tsel tselb vdda vssa tgate
 XSA1 v1 atest bp bpb vdda vssa tgate
 XSA2 env atest ev evb vdda vssa tgate
 
+* ESTIMATED WIRING
+* About 0.15 fF per um of metal: 0.5 fF for a stack node, 1 to 2 fF for a gate output or a pin's piece
+* inside the block. inp and inn stay equal on their way to the comparator.
+XWtsel tsel vssa cparasitic c=1.5f
+XWtselb tselb vssa cparasitic c=1.5f
+XWtsl tsl vssa cparasitic c=1f
+XWtslb tslb vssa cparasitic c=1f
+XWten ten vssa cparasitic c=1f
+XWa1 a1 vssa cparasitic c=0.5f
+XWa2 a2 vssa cparasitic c=0.5f
+XWbpb bpb vssa cparasitic c=1f
+XWbp bp vssa cparasitic c=1f
+XWevb evb vssa cparasitic c=1f
+XWev ev vssa cparasitic c=1f
+XWv1 v1 vssa cparasitic c=2f
+XWenv env vssa cparasitic c=2f
+XWvcm vcm vssa cparasitic c=1f
+XWvtest vtest vssa cparasitic c=1f
+XWinp inp vssa cparasitic c=1f
+XWinn inn vssa cparasitic c=1f
+XWatest atest vssa cparasitic c=2f
 .ends testmux

@@ -157,4 +157,75 @@ XMP62 th15b t1 vdda vdda sg13_hv_pmos w=0.3u l=0.4u ng=1 as=0.102p ad=0.102p ps=
 XMP63 th15b t0 vdda vdda sg13_hv_pmos w=0.3u l=0.4u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMN64 th15 th15b vssa vssa sg13_hv_nmos w=0.3u l=0.45u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMP64 th15 th15b vdda vdda sg13_hv_pmos w=0.3u l=0.4u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+
+* ESTIMATED WIRING
+* About 0.15 fF per um of metal: 0.5 fF for a stack node, 1 fF for a gate output, 6 fF for a code line past all fifteen gates.
+XWt0 t0 vssa cparasitic c=6f
+XWt1 t1 vssa cparasitic c=6f
+XWt2 t2 vssa cparasitic c=6f
+XWt3 t3 vssa cparasitic c=6f
+XWth1b th1b vssa cparasitic c=1f
+XWp1_1 p1_1 vssa cparasitic c=0.5f
+XWp1_2 p1_2 vssa cparasitic c=0.5f
+XWp1_3 p1_3 vssa cparasitic c=0.5f
+XWth1 th1 vssa cparasitic c=1f
+XWth2b th2b vssa cparasitic c=1f
+XWp2_1 p2_1 vssa cparasitic c=0.5f
+XWp2_2 p2_2 vssa cparasitic c=0.5f
+XWth2 th2 vssa cparasitic c=1f
+XWth3b th3b vssa cparasitic c=1f
+XWn3_1 n3_1 vssa cparasitic c=0.5f
+XWp3_1 p3_1 vssa cparasitic c=0.5f
+XWp3_2 p3_2 vssa cparasitic c=0.5f
+XWth3 th3 vssa cparasitic c=1f
+XWth4b th4b vssa cparasitic c=1f
+XWp4_1 p4_1 vssa cparasitic c=0.5f
+XWth4 th4 vssa cparasitic c=1f
+XWth5b th5b vssa cparasitic c=1f
+XWn5_1 n5_1 vssa cparasitic c=0.5f
+XWp5_1 p5_1 vssa cparasitic c=0.5f
+XWp5_2 p5_2 vssa cparasitic c=0.5f
+XWth5 th5 vssa cparasitic c=1f
+XWth6b th6b vssa cparasitic c=1f
+XWn6_1 n6_1 vssa cparasitic c=0.5f
+XWp6_1 p6_1 vssa cparasitic c=0.5f
+XWth6 th6 vssa cparasitic c=1f
+XWth7b th7b vssa cparasitic c=1f
+XWn7_1 n7_1 vssa cparasitic c=0.5f
+XWn7_2 n7_2 vssa cparasitic c=0.5f
+XWp7_1 p7_1 vssa cparasitic c=0.5f
+XWth7 th7 vssa cparasitic c=1f
+XWth8b th8b vssa cparasitic c=1f
+XWth8 th8 vssa cparasitic c=1f
+XWth9b th9b vssa cparasitic c=1f
+XWn9_1 n9_1 vssa cparasitic c=0.5f
+XWp9_1 p9_1 vssa cparasitic c=0.5f
+XWp9_2 p9_2 vssa cparasitic c=0.5f
+XWth9 th9 vssa cparasitic c=1f
+XWth10b th10b vssa cparasitic c=1f
+XWn10_1 n10_1 vssa cparasitic c=0.5f
+XWp10_1 p10_1 vssa cparasitic c=0.5f
+XWth10 th10 vssa cparasitic c=1f
+XWth11b th11b vssa cparasitic c=1f
+XWn11_1 n11_1 vssa cparasitic c=0.5f
+XWn11_2 n11_2 vssa cparasitic c=0.5f
+XWp11_1 p11_1 vssa cparasitic c=0.5f
+XWth11 th11 vssa cparasitic c=1f
+XWth12b th12b vssa cparasitic c=1f
+XWn12_1 n12_1 vssa cparasitic c=0.5f
+XWth12 th12 vssa cparasitic c=1f
+XWth13b th13b vssa cparasitic c=1f
+XWn13_1 n13_1 vssa cparasitic c=0.5f
+XWn13_2 n13_2 vssa cparasitic c=0.5f
+XWp13_1 p13_1 vssa cparasitic c=0.5f
+XWth13 th13 vssa cparasitic c=1f
+XWth14b th14b vssa cparasitic c=1f
+XWn14_1 n14_1 vssa cparasitic c=0.5f
+XWn14_2 n14_2 vssa cparasitic c=0.5f
+XWth14 th14 vssa cparasitic c=1f
+XWth15b th15b vssa cparasitic c=1f
+XWn15_1 n15_1 vssa cparasitic c=0.5f
+XWn15_2 n15_2 vssa cparasitic c=0.5f
+XWn15_3 n15_3 vssa cparasitic c=0.5f
+XWth15 th15 vssa cparasitic c=1f
 .ends trimdecode
