@@ -10,6 +10,7 @@ from dataclasses import dataclass
 import numpy as np
 
 CLOCK_HZ = 40e3
+CENTRE_HZ = 840.0
 
 # CAPACITOR UNITS
 UNIT_UM = 3.3

@@ -1,4 +1,5 @@
 import math
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -57,3 +58,13 @@ def test_missing_or_garbled_fails(samples):
 def test_decay_without_ring_fails():
     with pytest.raises(ringfit.FitError):
         ringfit.fit(0.1 * 0.99 ** np.arange(100))
+
+
+# CORE RECORDS, NORMAL AND WITH THE PHASES EXCHANGED
+def test_exchanged_phases_give_the_same_figures():
+    samples = np.loadtxt(Path(__file__).parent / "cases" / "ring_phase_ends.txt")
+    assert samples.shape == (400, 2)
+    normal, exchanged = ringfit.fit(samples[:, 0]), ringfit.fit(samples[:, 1])
+    assert 831.6 < normal[0] < 848.4 and 36 < normal[1] < 54
+    assert exchanged[0] == pytest.approx(normal[0], abs=0.01)
+    assert exchanged[1] == pytest.approx(normal[1], abs=0.01)
