@@ -1,6 +1,7 @@
 """Capacitors read from a SPICE netlist, with the hierarchy flattened."""
 
 import re
+from collections import namedtuple
 from pathlib import Path
 
 VALUE = re.compile(r"^([-+]?[\d.]+(?:e[-+]?\d+)?)([a-z]*)$", re.I)
@@ -9,6 +10,9 @@ SCALE = {"": 1, "t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6,
 
 class NetlistError(ValueError):
     pass
+
+
+Capacitor = namedtuple("Capacitor", "name plus minus width length")
 
 
 def number(word):
@@ -43,7 +47,7 @@ def subcircuits(text):
 
 
 def capacitors(text, top, model="cap_cmim"):
-    """Every instance of the model under the subcircuit top: (plus, minus, w, l) with nodes named from top."""
+    """Every instance of the model under the subcircuit top, its name and nodes as seen from top."""
     circuits = subcircuits(text)
     if top.lower() not in circuits:
         raise NetlistError(f"no .subckt {top} in the netlist")
@@ -62,7 +66,9 @@ def capacitors(text, top, model="cap_cmim"):
             if kind == model:
                 if "m" in values:
                     raise NetlistError(f"{words[0]}: m= on a unit capacitor")
-                found.append((local(plain[0]), local(plain[1]), number(values["w"]), number(values["l"])))
+                if len(plain) != 3 or not {"w", "l"} <= values.keys():
+                    raise NetlistError(f"{words[0]}: not two plates with w= and l=")
+                found.append(Capacitor(prefix + words[0].lower(), local(plain[0]), local(plain[1]), number(values["w"]), number(values["l"])))
             elif kind in circuits:
                 walk(kind, [local(node) for node in plain[:-1]], f"{prefix}{words[0].lower()}.", depth + 1)
 

@@ -5,25 +5,58 @@ import sys
 
 from . import netlist, resonator
 
+# The top plate (PLUS) of every ratio capacitor is on the summing-node side, these nets,
+# because the bottom plate carries the larger parasitic.
+TOP_PLATES = ("s1", "s2", "cc_top", "ct_top", "cl_top", "in_top")
 
-def between(capacitors, plus, minus, carea=1.5e-15):
-    """Capacitance from the instances whose plates are on the two nodes, from the kit's area and perimeter terms."""
-    total = sum(resonator.mim_farad(w * 1e6, l * 1e6, carea) for top, bottom, w, l in capacitors if (top, bottom) == (plus, minus))
+# RATIO CAPACITORS, top plate first
+PLATES = {
+    "cf1": ("s1", "v1"),
+    "cc": ("cc_top", "cc_bot"),
+    "ct": ("ct_top", "ct_bot"),
+    "cf2": ("s2", "v2"),
+    "cl": ("cl_top", "cl_bot"),
+}
+
+
+def joining(capacitors, first, second):
+    """The instances with one plate on each of the two nets, in either order."""
+    return [c for c in capacitors if {c.plus, c.minus} == {first, second}]
+
+
+def capacitance(capacitors, first, second, carea=1.5e-15):
+    """Capacitance between the two nets in either plate order, from the kit's area and perimeter terms."""
+    total = sum(resonator.mim_farad(c.width * 1e6, c.length * 1e6, carea) for c in joining(capacitors, first, second))
     if total == 0:
-        raise netlist.NetlistError(f"no capacitor from {plus} to {minus}")
+        raise netlist.NetlistError(f"no capacitor between {first} and {second}")
     return total
+
+
+def upright(capacitors, tops=TOP_PLATES):
+    """Fails on any capacitor whose MINUS, the bottom plate, is on one of the top-plate nets."""
+    reversed_plates = [f"{c.name} (PLUS on {c.plus}, MINUS on {c.minus})" for c in capacitors if c.minus in tops]
+    if reversed_plates:
+        raise netlist.NetlistError("PLUS not on the top-plate net: " + ", ".join(reversed_plates))
+
+
+def between(capacitors, top, bottom, carea=1.5e-15):
+    """Capacitance between the two nets, which fails unless every PLUS is on top."""
+    units = joining(capacitors, top, bottom)
+    upright(units, (top,))
+    return capacitance(units, top, bottom, carea)
+
+
+def drawn(capacitors, carea=1.5e-15):
+    """alpha_L, alpha_C and alpha_T, every capacitor between a pair of nets counted in either plate order."""
+    size = {name: capacitance(capacitors, *nets, carea) for name, nets in PLATES.items()}
+    return {"alpha_l": size["cl"] / size["cf2"], "alpha_c": size["cc"] / size["cf1"], "alpha_t": size["ct"] / size["cf1"]}
 
 
 def errors(text, top="core"):
     found = netlist.capacitors(text, top)
-    cf1, cf2 = between(found, "s1", "v1"), between(found, "s2", "v2")
-    drawn = {
-        "alpha_l": between(found, "cl_top", "cl_bot") / cf2,
-        "alpha_c": between(found, "cc_top", "cc_bot") / cf1,
-        "alpha_t": between(found, "ct_top", "ct_bot") / cf1,
-    }
+    upright(found)
     specified = {"alpha_l": resonator.ALPHA_L, "alpha_c": resonator.ALPHA_C, "alpha_t": resonator.ALPHA_T}
-    return {name: 100 * (drawn[name] / specified[name] - 1) for name in drawn}
+    return {name: 100 * (value / specified[name] - 1) for name, value in drawn(found).items()}
 
 
 def main():
