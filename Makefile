@@ -3,7 +3,7 @@ CORNER ?= tt
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all deps gmid size ringdown ringshort long plots test check signoff pending clean
+.PHONY: all deps gmid size ringdown swapped crossings recipe plots test check signoff pending clean
 
 all: check
 
@@ -24,20 +24,45 @@ gmid: build/gmid/nmos_tt.npz
 size: gmid
 	$(PYTHON) sizing/ota.py
 
-# MAIN JOB, the typical ring-down and its figures
-LONG := signoff/long/channel-long.toml
-
+# MAIN JOB, the ring-down of the resonator core and its figures
 ringdown: deps
-	signoff sim $(LONG) ringdown --corner $(CORNER) --samples 0
+	signoff sim signoff/channel.toml ringdown --corner $(CORNER)
 
-ringshort: deps
-	signoff sim $(LONG) ringshort --corner $(CORNER) --samples 0
+# TEST CASE OF THE FIT, the ring-down with p1 and p2 exchanged beside the normal one
+swapped: deps
+	signoff sim signoff/channel.toml ringdown --corner tt --out build/signoff/swapped.normal
+	signoff sim signoff/extra/extra.toml ringswap --corner tt --out build/signoff/swapped.exchanged
+	$(PYTHON) tests/cases/ring_phase_ends.py build/signoff/swapped.normal/spec/ringdown/tt/ring.txt \
+		build/signoff/swapped.exchanged/spec/ringswap/tt/ringswap.txt > tests/cases/ring_phase_ends.txt
 
-# LONG RECORDS, outside CI
-long: deps
-	for corner in tt slow fast; do signoff sim $(LONG) ringdown --corner $$corner --samples 0; done
-	for corner in tt slow fast; do signoff sim $(LONG) trimspan --corner $$corner; done
-	signoff sim $(LONG) tone --corner tt
+# STEP RECIPE, v1 after the packet against the 10 ns cap over 40 periods
+RELATIVE := sed -e 's\#include \.\./\#include ../../\#' -e 's\#include \([a-z]*\.inc\)\#include ../../benches/\1\#'
+
+recipe: deps
+	mkdir -p build/recipe
+	$(RELATIVE) -e 's/^\.tran .*/.tran 0.1u 1.5m 0 1u uic/' benches/ringdown.sp > build/recipe/core_recipe.sp
+	$(RELATIVE) -e 's/^\.tran .*/.tran 0.1u 1.5m 0 10n uic/' benches/ringdown.sp > build/recipe/core_strict.sp
+	$(RELATIVE) -e 's/^\.tran .*/.tran 0.1u 1.4m 0 1u uic/' -e 's/to=2.9m/to=1.4m/' benches/channel.sp > build/recipe/channel_recipe.sp
+	$(RELATIVE) -e 's/^\.tran .*/.tran 0.1u 1.4m 0 10n uic/' -e 's/to=2.9m/to=1.4m/' benches/channel.sp > build/recipe/channel_strict.sp
+	for bench in core_recipe core_strict channel_recipe channel_strict; do \
+		signoff sim signoff/extra/extra.toml $$bench --corner tt --out build/signoff/recipe.$$bench > build/recipe/$$bench.log 2>&1 & \
+	done; wait
+	$(PYTHON) -m faintband.recipe core build/signoff/recipe.core_recipe/spec/core_recipe/tt/ring.txt \
+		build/signoff/recipe.core_strict/spec/core_strict/tt/ring.txt
+	$(PYTHON) -m faintband.recipe channel build/signoff/recipe.channel_recipe/spec/channel_recipe/tt/channel.txt \
+		build/signoff/recipe.channel_strict/spec/channel_strict/tt/channel.txt
+
+# CROSSINGS, the shortest bench of each block beyond the three corners of CI
+CROSSINGS := fast_low slow_bcs fast_wcs
+CROSSING_BENCHES := pm offset decoder coeff startup
+
+crossings: deps
+	mkdir -p build/crossings
+	for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do \
+		signoff sim signoff/extra/extra.toml $$bench --corner $$corner --out build/signoff/crossings.$$bench.$$corner \
+			> build/crossings/$$bench.$$corner.log 2>&1 & \
+	done; wait; done
+	grep -h "^row" build/crossings/*.log
 
 # PLOTS OF THE DATASHEET, from the run folders that doc/plots.py names
 plots: deps
