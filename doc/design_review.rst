@@ -64,8 +64,8 @@ First review
      - Breaks ring-down and envelope rows
      - The comparator is reset only from the delayed falling edge to the next
        pin rising edge, and the test-mode mux switches in the same window.
-     - ``ringdown`` rows (a long record outside CI, pending); an idle run of the
-       channel with no input is not built yet
+     - ``ringdown`` rows; ``idle_v1_swing`` row of the idle run of the whole
+       channel with no input
    * - R7
      - atest's 5 pF on v1 or env lowers the output pole 3 to 4 times and no phase
        margin case loaded it.
@@ -144,3 +144,145 @@ cases below. Each is entered here as it bears on the design now.
        carries exactly these couplings as its estimates (``XKV2S1``, ``XKV1S2``).
      - ``coeff`` and ``trimspan`` rows on the schematic; the extracted check waits
        for the core layout (pending)
+
+Review of the first cut
+-----------------------
+
+The first cut (every block on sg13_hv transistors, schematic) was read again
+through its netlists, benches, measurement code and records, with short
+simulations of single blocks and of the whole channel at tt, slow and fast.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 15 25 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - Every array capacitor was written as hundreds of unit cap_cmim instances,
+       each with the kit's 55 mOhm series resistor, and ngspice drove a false
+       steady current into the summing nodes in the hold phases (37 pA in the
+       lowpass, about 143 pA on integrator 1). The envelope failure of the first
+       cut was this artefact, not switch charge.
+     - Untrue figures on every transient row
+     - Each ratio capacitor is one cap_cmim of the units' total area and
+       perimeter (``circuits/caparray.sp``, ``circuits/envelope.sp``). The layout
+       keeps the units.
+     - ``idle`` bench at every corner, rows ``idle_v1_drift``,
+       ``idle_env_drift`` and ``idle_v1_swing``; the envelope bench's idle
+       record. The extracted core waits for its layout (pending ``core_layout``).
+   * - D2
+     - The envelope figure subtracted a level taken just before the packet,
+       while the lowpass offset settles over 182 periods.
+     - Untrue envelope figures
+     - The envelope is taken less an idle record of the same deck, and the
+       settled offset is measured with the decisions pinned each way.
+     - ``envelope_corners`` and the envelope bench's offset rows
+   * - D3
+     - In test mode the comparator's sampling capacitors carry v1 onto env every
+       period, about 1.9 mV between the tone-off trip level and the tone by hand.
+     - Hazard to ``trim_gain``
+     - A transistor test decision with the 60 mV tone at tt. The term goes into
+       the trim budget and the model.
+     - ``tone`` bench at tt; the model's trim row waits for the model (pending)
+   * - D4
+     - The startup bench held rst high, took its first sample at the first p1
+       fall and compared each output only with its own final value, so a vcm
+       stuck at a rail passed.
+     - A row that cannot fail
+     - rst is released inside the record, samples start at the supply ramp and
+       the final values are checked against vdda/2 and vcm.
+     - ``startup`` rows; ``tests/test_startup.py`` with a stuck vcm
+   * - D5
+     - The ratios bench counted a capacitor only with its plates in one order.
+     - A check that misses a real slip
+     - Both orders are counted, and a capacitor whose top plate is not on its
+       summing node fails with its instance name.
+     - ``ratios`` bench; ``tests/test_ratios.py`` with
+       ``tests/cases/ratios_upright.sp`` and ``ratios_feedback_reversed.sp``
+   * - D6
+     - The post-processing of the ring-down, coefficient, trim-span and startup
+       records never ran on a record with a known answer.
+     - Hazard
+     - Known-answer tests on synthetic records, with garbled records and
+       exchanged columns or phases.
+     - ``tests/test_ring_post.py``, ``tests/test_coeff_records.py``,
+       ``tests/test_startup.py``, ``tests/test_envelope_bench.py``,
+       ``tests/test_recipe.py``
+   * - D7
+     - The pm bench printed margins only, several nets had no estimated wire
+       load, and one figure was quoted for two different benches.
+     - Untrue or missing figures
+     - Each loop's DC gain is fitted below its dominant pole and printed, every
+       net carries a wire estimate (``ESTIMATED WIRING`` in each block, the
+       channel's routes in ``circuits/channel.sp`` and ``benches/core.inc``), and
+       each figure in the README names its own run.
+     - ``dcgain_int1`` and ``dcgain_int2`` rows; ``tests/test_loops.py``
+   * - D8
+     - A whole-channel period cost about 37 CPU-s, so nine locked rows never ran
+       in CI.
+     - Blocks sign-off of nine rows
+     - Ring-down on the core alone, the envelope on the envelope path, the
+       current on a short whole-channel packet deck, the mismatch row on the
+       coefficient bench and the nominal gain on the trim-span bench, all on the
+       sparse step guide with a 1 us step.
+     - CPU ledger and CI time in the README
+   * - D9
+     - Between the reset release and the packet the envelope follows numerical
+       noise, so step recipes differ there by up to 3 mV.
+     - Untrue envelope figures
+     - Recipes are judged on v1 after the packet, and envelope figures are taken
+       less the idle record.
+     - ``make recipe`` (figures in the README); ``envelope_corners``
+
+Review of the revised bench plan
+--------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 15 25 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - With the resonator rows on the core alone, no row sees the whole
+       channel's resonator, its decoder or its shifters. A decoder with trim[2]
+       and trim[3] swapped still gives 15 lines at code 15.
+     - Lets a real defect pass
+     - A whole-channel packet deck at every corner with the code on the pins,
+       and a decoder bench over all 16 codes at every corner.
+     - ``channel_freq``, ``channel_bw`` and ``supply_current`` rows;
+       ``decoder_lines`` row and ``tests/test_decoder.py`` (bits 2 and 3 swapped)
+   * - V2
+     - Envelope rows on whole-channel records do not fit in CI.
+     - Blocks CI
+     - The envelope row runs on the envelope path driven by a ring through a
+       source impedance, with its idle record.
+     - ``envelope`` bench; CPU ledger in the README
+   * - V3
+     - The idle record's decisions are made on v1 near vcm, so the settled
+       offset depends on the decision pattern.
+     - Untrue envelope figure; hazard to ``trim_gain``
+     - The offset is measured with the decisions pinned each way, as own rows on
+       the settled offset and on the difference.
+     - Offset rows of the envelope bench at every corner
+   * - V4
+     - The coefficient identification without constant terms reads an offset on
+       v1 as a coefficient error.
+     - Untrue coefficient figures
+     - Constant terms in both equations, tested on synthetic records with
+       offsets.
+     - ``coeff`` rows; ``tests/test_coeff_records.py``
+   * - V5
+     - Magic writes the drawn units one by one, which brings the artefact back
+       in an extracted simulation.
+     - Breaks the extracted rows
+     - The project's extracted netlist merges parallel unit MIMs, tested net pair
+       by net pair against Magic's.
+     - Waits for the core layout (pending ``core_layout``)

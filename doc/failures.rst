@@ -33,6 +33,25 @@ Transient stops with NaN at a source breakpoint
    deck, though not the whole channel, and KLU was slower and still failed. The
    10 ns cap keeps the drop to about twenty times.
 
+Whole-channel period too slow for CI
+   At the 10 ns cap a whole-channel period took about 37 CPU-s, so no ring-down,
+   envelope or trim-span record fitted in CI. Looser tolerances died at the
+   delayed clock edges, where one failed Newton step ends an OSDI run. The step
+   is now allowed to grow to 1 us between edges, and an idle step guide
+   (``benches/guide.inc``, a PWL source through 1 Mohm) puts breakpoints just
+   before and after every pin edge and its delayed edges, so the step is short
+   only where the clocks move. The resonator rows run on a deck of the core alone
+   (``benches/core.inc``), which drives the phases with the clocks block's
+   measured delays. Both recipes were checked against the 10 ns cap on v1 over
+   40 periods after the packet with ``make recipe``: 0.013% of the ring's peak on
+   the core and 0.003% on the whole channel, against the 0.02% allowed.
+
+Core deck with a modelled vcm
+   A first core deck modelled the vcm follower as an R-L network fitted to its
+   impedance. Its 6.6 mH inductor held the step near 50 ns between edges and
+   cost most of the deck's time points. The deck now uses the real bias block
+   with its follower, which is cheaper and true to the channel.
+
 Comparator and rectifier
 ------------------------
 
@@ -98,6 +117,38 @@ Offset of the lowpass from switch charge
    summing-node switch whose NMOS and PMOS release equal charge at vcm. The
    integrators of the core see the same charge, and v1 drifted by -0.4 mV a period
    before the packet in the same run.
+
+   Later runs showed that the cause above was wrong. The drift was a numerical
+   artefact of the capacitor arrays, not switch charge. Each array was written as
+   hundreds of unit cap_cmim instances, each with the kit's 55 mOhm series resistor,
+   and ngspice then drove a false steady current into the summing nodes in the hold
+   phases (37 pA in the lowpass, about 143 pA on integrator 1). The current scaled
+   with the resistor and vanished with one instance of the same area and perimeter.
+   Every ratio capacitor of the schematics is now one cap_cmim of the units' total
+   area and perimeter, and the layout will still draw the units. The remaining
+   drift is physical and small, and the idle bench prints it at every corner. The
+   envelope figures are now taken less an idle record of the same deck, because the
+   lowpass offset settles over 182 periods and a level read just before the packet
+   still moves during the window.
+
+Decision-dependent lowpass offset
+   With v1 held 20 mV above or below vcm the envelope path settled 7.5 mV and
+   5.1 mV above the ideal lowpass at tt, and 8.3 mV and 4.2 mV at fast, and the
+   envelope of a ring read 5.7% high at fast. In each period that the rectifier is
+   set, env takes a fixed extra step of about 12 uV at tt and 22 uV at fast. vcm dips
+   about 7 mV within 5 ns of each p2 falling edge, just as the lowpass input
+   capacitor is sampled. With the decision clear the capacitor's bottom plate sits
+   on vcm and follows the dip, which cancels across it. With the decision set it
+   sits on v1 and keeps the dip. A first attempt closed the rectifier's vcm switch
+   only in p1d, so the bottom plate no longer returns to vcm at the p2 falling
+   edge, and changed nothing, so that return is not the cause. A second attempt put
+   1 pF of cap_cmim from vcm to vssa inside the envelope block. On a 30-period ring
+   record at tt it removed both the decision-dependent step and the idle drift.
+   It still needs the four records at every corner, the margin of the vcm follower
+   with the extra load and the whole channel's idle run before it enters the
+   design. An earlier envelope bench with four copies of the path on one set of
+   clocks gave offsets about twice as large, because the copies loaded the shared
+   clock lines, so the bench now runs one copy at a time.
 
 OTA and bias
 ------------

@@ -10,23 +10,20 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-from faintband import post, records  # noqa: E402
+from faintband import loops as loop_gains, post, records  # noqa: E402
 
-RING = ROOT / "build/signoff/channel-long.sim.ringshort/spec/ringshort/tt"
+RING = ROOT / "build/signoff/channel.sim.ringdown/spec/ringdown/tt"
 LOOPS = ROOT / "build/signoff/channel.sim.pm/spec/pm/tt"
 
 
 def ring(folder, out):
-    names = ["v(p1)", "v(vin)", "v(xdut.v1)", "v(xdut.vcm)", "v(env)"]
-    record = records.read(folder / "ring.txt", names)
-    instants = post.phase_ends(record, "v(p1)")
-    at = lambda name: records.sample(record["time"], record[name], instants)
+    record = records.read(folder / "ring.txt", list(post.CORE.values()))
+    instants, _, samples = post.phase_samples(record, post.CORE, ["v1"], [])
     figure, axis = plt.subplots(figsize=(6, 3.2))
-    axis.plot(1e3 * instants, 1e3 * (at("v(xdut.v1)") - at("v(xdut.vcm)")), ".", markersize=2, label="v1 - vcm at p1 ends")
-    axis.plot(1e3 * instants, 1e3 * (at("v(env)") - at("v(xdut.vcm)")), label="env - vcm")
+    axis.plot(1e3 * instants, 1e3 * samples["v1"], ".", markersize=2, label="v1 - vcm at p1 ends")
     axis.set_xlabel("time (ms)")
     axis.set_ylabel("mV")
-    axis.set_title("Ring-down after one packet, code 15, tt, schematic")
+    axis.set_title("Ring-down of the core after one packet, code 15, tt, schematic")
     axis.legend(fontsize=8)
     axis.grid(alpha=0.3)
     figure.tight_layout()
@@ -34,10 +31,10 @@ def ring(folder, out):
 
 
 def loops(folder, out):
-    names = [f"{case}_{part}" for cases in post.PM_LOOPS.values() for case in cases for part in ("re", "im")]
+    names = [f"{case}_{part}" for cases in loop_gains.LOOPS.values() for case in cases for part in ("re", "im")]
     record = records.read(folder / "pm.txt", names, scale="frequency")
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(6, 4.4), sharex=True)
-    for cases in post.PM_LOOPS.values():
+    for cases in loop_gains.LOOPS.values():
         for case in cases:
             loop = record[f"{case}_re"] + 1j * record[f"{case}_im"]
             top.semilogx(record["frequency"], 20 * np.log10(np.abs(loop)), linewidth=0.8, label=case)
