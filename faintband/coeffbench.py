@@ -1,11 +1,10 @@
-import math
 import os
 import sys
-from pathlib import Path
 
 import numpy as np
 
 from . import coeff, netlist, ratios, records, resonator
+from . import post
 from .post import CAREA, CORE, phase_samples, released
 
 RING_PERIODS = 60
@@ -71,11 +70,7 @@ BENCHES = {"coeff": coefficients, "trimspan": trimspan}
 
 
 def main():
-    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    for name, value in BENCHES[sys.argv[1]](folder).items():
-        if not math.isfinite(value):
-            raise SystemExit(f"{name} is not finite")
-        print(f"{name} = {value:.6g}")
+    post.report(BENCHES, sys.argv[1] if len(sys.argv) > 1 else "")
 
 
 if __name__ == "__main__":

@@ -124,12 +124,25 @@ def idle(folder, name="startup.txt"):
 BENCHES = {"ringdown": ringdown, "ringswap": ringswap, "channel": channel}
 
 
-def main():
+def report(benches, bench, *more):
+    """Prints the figures of one bench from the run folder, or exits non-zero with the reason."""
+    if bench not in benches:
+        raise SystemExit(f"usage: {'|'.join(benches)}")
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    for name, value in BENCHES[sys.argv[1]](folder).items():
+    try:
+        found = {}
+        for figures_of in (benches[bench], *more):
+            found |= figures_of(folder)
+    except (records.RecordError, ValueError) as error:
+        raise SystemExit(f"{bench}: {error}")
+    for name, value in found.items():
         if not math.isfinite(value):
-            raise SystemExit(f"{name} is not finite")
+            raise SystemExit(f"{bench}: {name} is not finite")
         print(f"{name} = {value:.6g}")
+
+
+def main():
+    report(BENCHES, sys.argv[1] if len(sys.argv) > 1 else "")
 
 
 if __name__ == "__main__":

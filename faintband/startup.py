@@ -1,7 +1,5 @@
 """Start-up from the supply ramp: when every OTA output settles, and where it settles."""
 
-import math
-import os
 from pathlib import Path
 
 import numpy as np
@@ -79,15 +77,7 @@ def startup(folder):
 
 
 def main():
-    try:
-        folder = os.environ.get("SIGNOFF_DIR", ".")
-        found = startup(folder) | post.idle(folder)
-    except records.RecordError as error:
-        raise SystemExit(f"startup: {error}")
-    for name, value in found.items():
-        if not math.isfinite(value):
-            raise SystemExit(f"startup: {name} is not finite")
-        print(f"{name} = {value:.6g}")
+    post.report({"startup": startup}, "startup", post.idle)
 
 
 if __name__ == "__main__":

@@ -1,16 +1,13 @@
 """Test-mode figures: cmp, atest and env with test_en high, and what the test strobe sees of env."""
 
 import math
-import os
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from . import envelope, records
+from . import envelope, post, records
 
-# a sample is taken this long before the edge that ends its phase
-LEAD_S = 0.1e-6
 PERIOD_S = 25e-6
 # the test window opens within this time of p2's fall at the pin
 WINDOW_S = 0.5e-6
@@ -27,19 +24,9 @@ TONE = ["v(p1)", "v(p2)", "v(rst)", "v(vin)", "v(xdut.v1)", "v(xdut.vcm)", "v(en
         "v(xdut.xrect.xcmp.sp)"]
 
 
-def phase_ends(record, pin):
-    level = 0.5 * np.max(record[pin])
-    return records.falling_edges(record["time"], record[pin], level) - LEAD_S
-
-
-def rising(record, name):
-    level = record[name]
-    return records.falling_edges(record["time"], -level, -0.5 * (np.max(level) + np.min(level)))
-
-
 def rising_edge(record, name):
     """The one instant at which a control pin rises through half its swing."""
-    rises = rising(record, name)
+    rises = post.rising_edges(record, name)
     if len(rises) != 1:
         raise records.RecordError(f"{name} does not rise exactly once")
     return rises[0]
@@ -71,7 +58,7 @@ def strobe_windows(record, start, stop):
     """Opening and strobe of each test window between start and stop, with the rectifier's strobe before it."""
     time, clk = record["time"], record["v(xdut.clk)"]
     opens = records.falling_edges(time, clk, 0.5 * np.max(clk))
-    strobes = rising(record, "v(xdut.clk)")
+    strobes = post.rising_edges(record, "v(xdut.clk)")
     pin_falls = records.falling_edges(time, record["v(p2)"], 0.5 * np.max(record["v(p2)"]))
     pin_falls = pin_falls[(pin_falls > start) & (pin_falls < min(stop, time[-1] - WINDOW_S - 0.1e-6))]
     found = []
@@ -120,7 +107,7 @@ def envelope_gain_db(share):
 def testmode(folder):
     """cmp, atest and env with test_en high: vtest below env then above it, atest on v1 then on env."""
     record = records.read(Path(folder) / "testmode.txt", TESTMODE)
-    ends = phase_ends(record, "v(p2)")
+    ends = post.phase_ends(record, "v(p2)")
     at = lambda name: records.sample(record["time"], record[name], ends)
     high = at("v(cmp)") > 0.5 * np.max(record["v(p1)"])
     start, swap = packet_end(record) + 2 * PERIOD_S, rising_edge(record, "v(test_sel)")
@@ -132,7 +119,7 @@ def testmode(folder):
     atest = np.r_[at("v(atest)")[before] - at("v(xdut.v1)")[before], at("v(atest)")[after] - at("v(env)")[after]]
 
     # envelope against the idle copy of the lowpass
-    instants = phase_ends(record, "v(p1)")
+    instants = post.phase_ends(record, "v(p1)")
     sample = lambda name: records.sample(record["time"], record[name], instants)
     v1 = sample("v(xdut.v1)") - sample("v(xdut.vcm)")
     measured = sample("v(env)") - sample("v(env_idle)")
@@ -162,16 +149,7 @@ BENCHES = {"testmode": testmode, "tone": tone}
 
 
 def main():
-    if len(sys.argv) != 2 or sys.argv[1] not in BENCHES:
-        raise SystemExit(f"usage: python3 -m faintband.testmode {'|'.join(BENCHES)}")
-    try:
-        found = BENCHES[sys.argv[1]](os.environ.get("SIGNOFF_DIR", "."))
-    except (records.RecordError, ValueError) as error:
-        raise SystemExit(f"{sys.argv[1]}: {error}")
-    for name, value in found.items():
-        if not math.isfinite(value):
-            raise SystemExit(f"{sys.argv[1]}: {name} is not finite")
-        print(f"{name} = {value:.6g}")
+    post.report(BENCHES, sys.argv[1] if len(sys.argv) == 2 else "")
 
 
 if __name__ == "__main__":

@@ -6,6 +6,7 @@ import numpy as np
 import pytest
 
 from faintband import coeff, coeffbench, netlist, records, resonator
+from test_coeff import simulate as late_simulate
 
 NAMES = ("a_in", "a_l", "a_c", "a_t")
 OFFSETS = [(0.004, -0.003), (-0.003, 0.004)]
@@ -135,17 +136,6 @@ def write(path, columns):
     rows = np.column_stack(list(columns.values()))
     lines = [" ".join(columns)] + [" ".join(f"{value:.12e}" for value in row) for row in rows]
     path.write_text("\n".join(lines) + "\n")
-
-
-def late_simulate(c, u, a_delayed):
-    """The recursion with a_delayed of the whole c.a_l arriving a period late."""
-    v1, v2 = np.zeros(len(u)), np.zeros(len(u))
-    previous1 = previous2 = previous_u = 0.0
-    for n, sample in enumerate(u):
-        v1[n] = (previous1 - c.a_c * previous2 + c.a_in * previous_u) / (1 + c.a_t)
-        v2[n] = previous2 + (c.a_l - a_delayed) * v1[n] + a_delayed * previous1
-        previous1, previous2, previous_u = v1[n], v2[n], sample
-    return v1, v2
 
 
 def ring_of_record(c, a_delayed):
