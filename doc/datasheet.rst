@@ -107,55 +107,67 @@ capacitor is a base of 22 units and a ladder of 15 strips, which sets the gain a
 Measured figures
 ----------------
 
-All figures are from the schematic with estimated wire and bottom-plate loads. The
-core is not drawn yet, so no figure is extracted and none is from the model. The
-table of every row of the specification, with its limit and the run that made
-each figure, is in the README, and the rows not yet met are in
-``signoff/pending``.
+All figures are from the schematic with estimated wire and bottom-plate loads on
+every net, from the CI run of ``signoff run signoff/channel.toml``. The core is
+not drawn yet, so no figure is extracted and none is from the model. The README
+lists every row of the specification with its limit and its figure at each
+corner, and the rows not yet met stand in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
 
    * - Quantity
      - Figure
-     - Conditions and run
-   * - Ring frequency
-     - 839.60 Hz (tt), 839.62 Hz (slow), 839.62 Hz (fast)
-     - tt, slow, fast; ringshort, 100-period fit
-   * - Bandwidth from the decay
-     - 44.62 Hz (tt), 44.53 Hz (slow), 44.56 Hz (fast)
-     - tt, slow, fast; ringshort, 100-period fit
+     - Conditions and bench
+   * - Ring frequency, core alone
+     - 839.61 Hz (tt), 839.59 Hz (slow), 839.62 Hz (fast)
+     - code 15, 10 ms fit after one packet; ringdown
+   * - Bandwidth from the decay, core alone
+     - 44.54 Hz (tt), 44.53 Hz (slow), 44.55 Hz (fast)
+     - code 15, 10 ms fit; ringdown
+   * - Ring frequency and bandwidth, whole channel
+     - 839.57 to 839.64 Hz and 44.53 to 44.54 Hz
+     - code 8 on the pins, 2.5 ms fit, three corners; channel
+   * - Gain at 840 Hz
+     - 17.40 dB at code 0, 20.27 dB at code 8, 22.79 dB at code 15, steps at most 0.377 dB
+     - tt; trimspan (slow and fast within 0.01 dB)
    * - Supply current, vdda and vddd
-     - 26.2 uA (25.3 uA slow, 27.6 uA fast)
-     - tt while ringing; ringshort
+     - 26.3 uA (tt), 25.4 uA (slow), 27.7 uA (fast)
+     - while ringing; channel
    * - Capacitor ratios against the specification
      - +0.133%, +0.133%, +0.077% (aL, aC, aT)
-     - drawn unit counts; CI, ratios
+     - drawn unit counts; ratios
    * - Coefficients against their capacitor ratios
-     - +0.009%, -0.028%, +0.002%, +0.025% (ain, aL, aC, aT)
-     - slow, identified from v1 and v2; CI, coeff
-   * - OTA phase margin, worst loop
-     - 71.3 deg (lowpass OTA, fast corner)
-     - worst of tt, slow, fast; CI, pm
+     - +0.005%, -0.014%, +0.003%, +0.021% (ain, aL, aC, aT)
+     - slow, identified from v1 and v2; coeff
+   * - Ring frequency over mismatch
+     - 839.06 Hz to 839.95 Hz
+     - tt, 8 samples; coeff
+   * - OTA phase margin and DC loop gain, worst loop
+     - 71.2 deg (lowpass OTA, fast), at least 98.6 dB (integrators)
+     - worst of tt, slow, fast; pm
    * - Comparator offset
-     - 4.6 mV at three sigma
-     - tt, 40 mismatch samples; CI, offset
+     - 4.7 mV at three sigma
+     - tt, 40 mismatch samples; offset
    * - Start-up from a 20 us supply ramp
-     - settled by the first phase end, 36.9 us
-     - tt, slow, fast; CI, startup
+     - 28 us (tt), 33 us (slow), 25 us (fast)
+     - every OTA output within 10 mV of its final value; startup
+   * - Envelope against the ideal rectifier and lowpass
+     - +3.2% (tt), +1.3% (slow), +5.7% (fast)
+     - ring of 115 mV through 1 kohm, less the idle record; envelope
 
-The envelope lowpass drifts by about -0.2 mV a period from switch charge at its
-summing node, which settles near -36 mV with a time constant of 182 periods. It
-is the main open fault of this first cut (doc/failures.rst).
+The envelope path settles 4 mV to 8 mV above the ideal lowpass, more with the
+rectifier set than clear, because the clock edges kick vcm just as the lowpass
+input is sampled. The envelope at fast and the offset rows are open
+(doc/failures.rst).
 
 Figures
 -------
 
 .. figure:: ring_tt.png
 
-   Ring-down after one packet at code 15, tt, schematic, from the ringshort run.
-   The points are v1 against vcm at the end of each p1; the line is env against
-   vcm.
+   Ring-down of the core alone after one packet at code 15, tt, schematic, from
+   the ringdown bench. The points are v1 against vcm at the end of each p1.
 
 .. figure:: loops_tt.png
 

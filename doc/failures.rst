@@ -143,10 +143,12 @@ Decision-dependent lowpass offset
    only in p1d, so the bottom plate no longer returns to vcm at the p2 falling
    edge, and changed nothing, so that return is not the cause. A second attempt put
    1 pF of cap_cmim from vcm to vssa inside the envelope block. On a 30-period ring
-   record at tt it removed both the decision-dependent step and the idle drift.
-   It still needs the four records at every corner, the margin of the vcm follower
-   with the extra load and the whole channel's idle run before it enters the
-   design. An earlier envelope bench with four copies of the path on one set of
+   record at tt it removed both the decision-dependent step and the idle drift,
+   and the full envelope bench at fast gave -0.22% on the ring and 0.33 mV between
+   the pinned offsets, with both offsets near -3.3 mV and an idle drift of
+   -14 uV a period, still outside their ±2.4 mV and ±13 uV rows. It still needs the
+   records at tt and slow, the margin of the vcm follower with the extra load and
+   the whole channel's runs before it enters the design. An earlier envelope bench with four copies of the path on one set of
    clocks gave offsets about twice as large, because the copies loaded the shared
    clock lines, so the bench now runs one copy at a time.
 

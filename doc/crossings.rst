@@ -1,0 +1,90 @@
+Crossings
+=========
+
+CI judges every row at tt, slow (ss, 3.0 V, -40 C, wcs passives) and fast (ff,
+3.6 V, 85 C, bcs passives). The specification's ranges allow other crossings, so
+the shortest bench of each block also runs at the three corners below, with
+``make crossings`` (``signoff/extra/extra.toml``). Slow and cold is the slow corner
+of CI.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Devices
+     - vdda, vddd
+     - Temperature
+     - Passives
+   * - fast_low
+     - ff
+     - 3.0 V, 1.08 V
+     - 85 C
+     - bcs
+   * - slow_bcs
+     - ss
+     - 3.0 V, 1.08 V
+     - -40 C
+     - bcs
+   * - fast_wcs
+     - ff
+     - 3.6 V, 1.32 V
+     - 85 C
+     - wcs
+
+Every row that these benches print was met at every crossing, on the schematic.
+The figures below are from the runs in ``build/signoff/crossings.BENCH.CORNER``,
+made with ``signoff sim signoff/extra/extra.toml BENCH --corner CORNER`` as the make
+target does, on the design of this commit's circuits.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench (blocks)
+     - Row
+     - fast_low
+     - slow_bcs
+     - fast_wcs
+   * - pm (OTA, vcm follower)
+     - pm_int1, pm_int2, pm_lpf, pm_vcm (deg)
+     - 75.2, 85.9, 71.3, 84.3
+     - 78.4, 91.3, 74.8, 89.7
+     - 81.8, 91.7, 79.4, 90.3
+   * - pm
+     - dcgain_int1, dcgain_int2 (dB)
+     - 97.9, 98.4
+     - 98.6, 99.1
+     - 98.7, 99.2
+   * - offset (comparator, test multiplexer)
+     - comparator_offset, 3 sigma of 40 samples
+     - 4.6 mV
+     - 4.5 mV
+     - 4.8 mV
+   * - decoder (shifters, trim decoder)
+     - decoder_lines
+     - 0
+     - 0
+     - 0
+   * - coeff (core)
+     - coeff_alpha_in, _l, _c, _t (%)
+     - +0.004, -0.010, +0.003, +0.036
+     - +0.004, -0.016, +0.002, +0.006
+     - +0.004, -0.006, +0.004, +0.045
+   * - coeff, 8 mismatch samples
+     - ringdown_freq_mismatch
+     - 839.07 to 839.96 Hz
+     - 839.04 to 839.92 Hz
+     - 839.08 to 839.97 Hz
+   * - startup (whole channel)
+     - startup (us), startup_final (mV)
+     - 25.0, 1.83
+     - 26.0, 1.48
+     - 31.0, 2.10
+   * - startup
+     - idle_v1_drift, idle_env_drift (uV), idle_v1_swing (mV)
+     - 17.2, 55.8, 0.86
+     - 15.6, 43.0, 0.37
+     - 14.8, 64.2, 0.92
+
+The envelope path, whose bench is the longest of the short ones, has not been
+run at the crossings. It fails ``envelope_corners`` at fast in CI
+(``signoff/pending``), and the crossings wait for its fix.

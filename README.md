@@ -30,102 +30,151 @@ from vdda = 3.0 V to 3.6 V; the digital pins are 1.2 V logic on vddd.
 Results
 -------
 
-Figures are from the schematic with estimated wire and bottom-plate loads. No
-block is drawn yet, so nothing is extracted and no figure is from the model. "CI"
-is `signoff run signoff/channel.toml` inside `make check`. "ringshort" is the
-3.2 ms ring-down of `make ringshort` (`signoff sim` of
-`signoff/long/channel-long.toml`), whose fit covers 100 periods instead of the
-400 periods (10 ms) of the ringdown rows, so its figures show the ring but do not
-judge those rows. The tt record of that run repeats a time stamp, so its figures
-were read afterwards with `python3 -m faintband.post ringshort`, once the record
-reader kept the last of repeated rows. Rows not yet met or not yet measured stand
-in `signoff/pending` with their reasons.
+Every figure is from the schematic with estimated wire and bottom-plate loads on
+every net. No block is drawn yet, so nothing is extracted and no figure is from
+the model. The run of each figure is the CI run of `signoff run
+signoff/channel.toml` on a clean clone (`.ci/run` of commit e363ba4), unless the table
+says otherwise. Rows not met or not built stand in `signoff/pending` with their
+reasons; CI prints that list.
 
-| Row | Limit | Figure | Corner | View | Run |
-|---|---|---|---|---|---|
-| ratio_alpha_l | ±0.2% | +0.133% | tt | schematic netlist | CI, ratios |
-| ratio_alpha_c | ±0.2% | +0.133% | tt | schematic netlist | CI, ratios |
-| ratio_alpha_t | ±0.2% | +0.077% | tt | schematic netlist | CI, ratios |
-| coeff_alpha_in | ±0.2% | +0.009% | slow | schematic | CI, coeff |
-| coeff_alpha_l | ±0.2% | -0.028% | slow | schematic | CI, coeff |
-| coeff_alpha_c | ±0.2% | +0.002% | slow | schematic | CI, coeff |
-| coeff_alpha_t | ±0.2% | +0.025% | slow | schematic | CI, coeff |
-| pm_int1 | ≥ 60 deg | 75.3 deg (fast) | worst of three | schematic | CI, pm |
-| pm_int2 | ≥ 60 deg | 86.0 deg (fast) | worst of three | schematic | CI, pm |
-| pm_lpf | ≥ 60 deg | 71.3 deg (fast) | worst of three | schematic | CI, pm |
-| pm_vcm | ≥ 60 deg | 84.4 deg (fast) | worst of three | schematic | CI, pm |
-| startup | ≤ 500 us | ≤ 36.9 us, settled by the first phase end | all three | schematic | CI, startup |
-| comparator_offset | ≤ 15 mV at 3 sigma | 4.6 mV | tt, 40 samples | schematic | CI, offset |
-| testmode_cmp (own) | 0 | 0 errors | all three | schematic | CI, testmode |
-| testmode_atest (own) | ≤ 1 mV | 0.7 uV (slow) | all three | schematic | CI, testmode |
-| testmode_env (own) | ±5% | -106% (tt), -8.8% (slow), -91% (fast) | all three | schematic | CI, testmode, pending |
-| ringdown_freq | 840 Hz ±1% | 839.60 / 839.62 / 839.62 Hz | tt, slow, fast | schematic | ringshort, 100-period fit, pending |
-| ringdown_bw | 45 Hz ±20% | 44.62 / 44.53 / 44.56 Hz | tt, slow, fast | schematic | ringshort, 100-period fit, pending |
-| envelope_corners | ±5% | -112% / -8.8% / -98% | tt, slow, fast | schematic | ringshort, pending |
-| supply_current | ≤ 80 uA | 26.2 uA | tt | schematic | ringshort, 0.5 ms to 3.2 ms, pending |
-| ringdown_freq_mismatch, trim_low, trim_high, trim_step, envelope_tone | | not run | | | pending |
-| model_freq, trim_gain, logic and flow rows | | not built | | | pending |
+The table is written by `python3 doc/results.py build/signoff/channel/spec/values.csv`
+from the figures of that run. A range gives the least and greatest of the mismatch
+samples, and for comparator_offset the mean less and plus three sigma over 40
+samples. Empty cells are corners where the row is not judged. The idle rows are
+read from the start-up record, 34 periods after rst falls with no input. Every
+pending row, with its best figure and the attempts made, is in `signoff/pending`.
+
+| Row | Limit | Unit | tt | slow | fast | Status |
+|---|---|---|---|---|---|---|
+| ringdown_freq | 831.6 to 848.4 | Hz | 839.61 | 839.59 | 839.62 | met |
+| ringdown_freq_stretch | 835.8 to 844.2 | Hz | 839.61 | 839.59 | 839.62 | met |
+| ringdown_freq_mismatch | 831.6 to 848.4 | Hz | 839.06 to 839.95 (8 values) |  |  | met |
+| ringdown_bw | 36 to 54 | Hz | 44.54 | 44.53 | 44.549 | met |
+| ratio_alpha_l | -0.2 to 0.2 | % | 0.13306 |  |  | met |
+| ratio_alpha_c | -0.2 to 0.2 | % | 0.13306 |  |  | met |
+| ratio_alpha_t | -0.2 to 0.2 | % | 0.07742 |  |  | met |
+| coeff_alpha_in | -0.2 to 0.2 | % |  | 0.0045063 |  | met |
+| coeff_alpha_l | -0.2 to 0.2 | % |  | -0.013705 |  | met |
+| coeff_alpha_c | -0.2 to 0.2 | % |  | 0.0031816 |  | met |
+| coeff_alpha_t | -0.2 to 0.2 | % |  | 0.020706 |  | met |
+| trim_low | ≤ 17.5 | dB | 17.395 | 17.396 | 17.392 | met |
+| trim_high | ≥ 22.5 | dB | 22.79 | 22.792 | 22.786 | met |
+| trim_step | ≤ 0.4 | dB | 0.37739 | 0.37719 | 0.37766 | met |
+| pm_int1 | ≥ 60 | deg | 80.661 | 88.718 | 75.165 | met |
+| pm_int2 | ≥ 60 | deg | 91.859 | 102.1 | 85.897 | met |
+| pm_lpf | ≥ 60 | deg | 77.792 | 87.546 | 71.173 | met |
+| pm_vcm | ≥ 60 | deg | 90.362 | 100.69 | 84.289 | met |
+| startup | ≤ 500 | us | 28 | 33.001 | 25 | met |
+| comparator_offset | -15 to 15 | mV | -4.6547 to 4.3481 (2 values) |  |  | met |
+| supply_current | ≤ 80 | uA | 26.285 |  |  | met |
+| envelope_corners | -5 to 5 | % | 3.2448 | 1.3106 | 5.716 | pending |
+| gain_nominal | 19 to 21 | dB | 20.266 |  |  | met |
+| model_freq | -0.5 to 0.5 | % |  |  |  | pending |
+| trim_gain | 19.5 to 20.5 | dB |  |  |  | pending |
+| logic_bench | ≤ 0 | count |  |  |  | pending |
+| logic_reset | ≤ 0 | count |  |  |  | pending |
+| flow_violations | ≤ 0 | count |  |  |  | pending |
+| flow_setup_slow | ≥ 0 | ns |  |  |  | pending |
+| flow_hold_slow | ≥ 0 | ns |  |  |  | pending |
+| flow_setup_fast | ≥ 0 | ns |  |  |  | pending |
+| flow_hold_fast | ≥ 0 | ns |  |  |  | pending |
+| channel_freq (own) | 831.6 to 848.4 | Hz | 839.61 | 839.57 | 839.64 | met |
+| channel_bw (own) | 36 to 54 | Hz | 44.536 | 44.528 | 44.536 | met |
+| channel_gain (own) | 19 to 21 | dB | 20.265 | 20.267 | 20.264 | met |
+| decoder_lines (own) | ≤ 0 | count | 0 | 0 | 0 | met |
+| startup_final (own) | ≤ 15 | mV | 2.0869 | 1.2057 | 2.5331 | met |
+| idle_v1_drift (own) | -50 to 50 | uV | 9.118 | 10.276 | 25.904 | met |
+| idle_env_drift (own) | -150 to 150 | uV | 62.172 | 34.994 | 77.67 | met |
+| idle_v1_swing (own) | ≤ 5 | mV | 0.47126 | 0.23117 | 1.3452 | met |
+| envelope_offset_high (own) | -2.4 to 2.4 | mV | 7.5013 | 4.046 | 8.2692 | pending |
+| envelope_offset_low (own) | -2.4 to 2.4 | mV | 5.1382 | 3.0808 | 4.1541 | pending |
+| envelope_offset_diff (own) | -1.1 to 1.1 | mV | 2.363 | 0.9652 | 4.1151 | pending |
+| envelope_idle_drift (own) | -13 to 13 | uV | 26.044 | 15.728 | 21.42 | pending |
+| dcgain_int1 (own) | ≥ 90 | dB | 98.876 | 98.637 | 98.715 | met |
+| dcgain_int2 (own) | ≥ 90 | dB | 99.375 | 99.149 | 99.194 | met |
+| testmode_cmp (own) | ≤ 0 | count | 0 | 0 | 0 | met |
+| testmode_atest (own) | ≤ 1 | mV | 1e-07 | 1e-07 | 1.25e-05 | met |
+| testmode_env (own) | -5 to 5 | % | 13.727 | 8.1105 | 18.549 | pending |
+| testmode_tone (own) | -0.05 to 0.05 | dB | 0.021293 |  |  | met |
 
 Commands
 --------
 
-The main job, the typical ring-down of the whole channel with its figures:
+The main job, the ring-down of the resonator core at a corner (tt unless
+`CORNER` is given), with its figures:
 
     make ringdown
 
-The tests, which build everything from source, run the Python tests and run
-`signoff run` on each configuration in `signoff/`:
+The tests, which install the Python packages, size the OTA from the gm/ID
+tables, run the Python tests and run `signoff run` on each configuration in
+`signoff/`:
 
     make check
 
-`.ci/run` installs what CI needs and calls `make check` with an empty home.
-
-Both need ngspice, the IHP SG13G2 kit under `$PDK_ROOT` and the sign-off command
+`.ci/run` installs what CI needs and calls `make check` with an empty home. Both
+need ngspice, the IHP SG13G2 kit under `$PDK_ROOT` and the sign-off command
 `signoff`, which the project uses and does not contain. `signoff run` judges every
-row of `signoff/channel.toml` against the specification's limits. Only a last line
-of `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that every failure is on the
-pending list.
+row of `signoff/channel.toml` against the specification's limits, and only a last
+line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure is
+on the pending list.
+
+Runs outside CI are in `signoff/extra/extra.toml`: `make crossings` (the shortest
+bench of each block at the corners between tt, slow and fast, recorded in
+`doc/crossings.rst`), `make swapped` (the ring-down with p1 and p2 exchanged, which
+writes the fit's test case `tests/cases/ring_phase_ends.txt`) and `make recipe`
+(the step recipe against the strict settings).
 
 Simulation cost
 ---------------
 
-Every figure above comes from ngspice with the kit's PSP models through OSDI.
-These devices restart a rejected Newton step from its last, diverged iterate, so a
-single failed step across a fast clock edge ends the run (doc/failures.rst). The
-only settings found to survive every edge at all three corners are
-`method=gear reltol=1e-4 trtol=1` with the step capped at 10 ns, and they are
-slow:
+The kit's PSP models run through OSDI, and ngspice-45 restarts a rejected Newton
+step of an OSDI device from its diverged iterate, so one failed step at a fast
+clock edge ends a run (doc/failures.rst). Every transient therefore runs at
+`method=gear reltol=1e-4 trtol=1`. The step may grow to 1 us between edges, and
+the idle step guide of `benches/guide.inc` places breakpoints from 1 us before to
+0.5 us after every pin edge, where the delayed edges fall. The resonator rows run
+on a deck of the core alone (`benches/core.inc`), whose phases follow the clocks
+block's delays at tt (closing 160 ns, late opening 179 ns; the whole channel
+measures 158 to 166 ns and 180 to 183 ns over the three corners).
 
-| Quantity, whole channel on the schematic | Value |
-|---|---|
-| Newton iterations a clock period | about 12,500 |
-| Time points a clock period | about 4,600 |
-| CPU time an iteration | about 3 ms |
-| CPU time a clock period, seven runs sharing 8 cores | about 37 s |
+The recipe was checked against the same decks at a 10 ns cap with `make recipe`,
+on v1 over 40 periods after the packet: the largest difference is 0.013% of the
+ring's peak on the core alone (1.5 ms decks, runs `rdshort` and `rdstrict`) and
+0.003% on the whole channel (the tt run of `channel` against a 1.4 ms strict run),
+inside the 0.02% allowed. The strict whole-channel deck took 5,080 points and
+50.8 CPU-s a period against 2,853 points and 35.3 CPU-s with the recipe.
 
-These figures come from 12-period runs by hand of an earlier form of the ring-down
-deck at tt, slow and fast, which started from an operating point (150,000
-iterations and 55,300 time points in 445 s each). The ringshort runs of 128
-periods took about 100 minutes each with seven to ten runs sharing the machine.
-The bench ledger is therefore far beyond CI:
+Ledger of the decks that CI runs, from ngspice's own counts (`rusage`) at tt, with
+eight to eleven runs sharing the 8 cores:
 
-| Bench | Periods a run | Runs | CPU hours |
-|---|---|---|---|
-| ringdown | 460 | 3 corners, 8 samples | 52 |
-| tone | 2,000 | tt | 21 |
-| trimspan | 200 | 3 corners | 6.2 |
-| ringshort | 128 | 3 corners | 4.0 |
-| coeff | 60 | slow | 0.6 |
-| startup | 40 | 3 corners | 1.2 |
-| testmode | 32 | 3 corners | 1.0 |
+| Deck | What it holds | Runs in CI | Periods a run | Points a period | Iterations a period | CPU-s a period | CPU-min a run |
+|---|---|---|---|---|---|---|---|
+| ringdown | core alone | tt, slow, fast | 460 | 823 | 2,247 | 1.93 | 15 (17.6 at slow and fast) |
+| coeff | core alone | slow, 8 samples at tt | 74 | 823 | 2,243 | 1.67 | 2.1 |
+| trimspan | core alone | tt, slow, fast | 164 | 844 | 2,305 | 1.80 | 4.9 |
+| envelope | envelope path, four records | tt, slow, fast | 46 + 46 + 36 + 36 | 2,810 | 9,130 | 10.8 | 29.5 |
+| channel | whole channel | tt, slow, fast | 116 | 2,853 | 9,264 | 35.3 | 68 |
+| startup | whole channel | tt, slow, fast | 40 | 2,815 | 9,163 | 28.0 | 18.7 |
+| testmode | whole channel and an idle lowpass | tt, slow, fast | 32 | 2,816 | 9,187 | 29.1 | 15.5 |
+| tone | whole channel | tt | 28 | 2,806 | 9,162 | 29.5 | 13.8 |
+| decoder | shifters and trim decoder | tt, slow, fast | 3 ms at a 10 ns cap | | | | 1.5 |
 
-CI (`make check`) runs startup, coeff, testmode, offset, pm and ratios, and the
-planted fault. A clean clone passed `.ci/run` in about 41 minutes on the 8-core
-machine with nothing else running, of which the spec check took 2,339 s. The
-verdict is `SIGNOFF OPEN`. The whole-channel records of more than 100 periods
-(ringdown, trimspan, tone and the shorter ringshort) are in
-`signoff/long/channel-long.toml` and run with `make ringdown`, `make ringshort` and
-`make long`; their rows stand in `signoff/pending` with the last figures.
+The pm bench is an AC analysis, the offset bench 40 short comparator runs and
+the ratios bench reads the netlist. These counts come from the
+tt runs of each deck made while the benches were built (ringdown
+`scratch.sim.ringdown`, channel `channel_tt`, and the runs of each bench under
+`build/signoff/`), with eight to eleven ngspice runs sharing the machine. The
+ring-down of the core needs about 50 CPU-min over its three corners, where the
+whole channel's ring-down at a 10 ns cap needed about 4.7 CPU-h a corner.
+
+CI (`make check`) runs the Python tests, every bench of `signoff/channel.toml` at
+its corners and samples, and the planted fault. The clean clone of commit e363ba4
+passed `.ci/run` in 5,847 s (97 minutes) on the 8-core machine, of which the spec
+check took 5,825 s, and its verdict is `SIGNOFF OPEN`. This is inside the
+120 minutes but above the 60 aimed at. The three channel runs set the length:
+each needs about 68 CPU-min, and signoff started them after the shorter benches,
+about 18 to 34 minutes into the check. One or two ngspice runs outside CI
+shared the machine for its first 50 minutes.
 
 Layout of the sources
 ---------------------
@@ -133,9 +182,9 @@ Layout of the sources
 | Folder | Contents |
 |---|---|
 | `circuits/` | One block a file, hand-written SPICE subcircuits |
-| `benches/` | ngspice testbenches, sharing `pins.inc` |
-| `faintband/` | Measurement code: ring-down fit, coefficient identification, envelope, netlist ratios, bench post-processing, gm/ID tables |
+| `benches/` | ngspice testbenches, sharing `pins.inc` (whole channel), `core.inc` (core alone) and `guide.inc` (step guide) |
+| `faintband/` | Measurement code: ring-down fit, coefficient identification, envelope, loop gains, netlist ratios, post-processing of each bench, gm/ID tables |
 | `sizing/` | gm/ID sweep and the OTA sizing script |
-| `signoff/` | Sign-off configuration, the locked limits and the pending list |
+| `signoff/` | Sign-off configuration, the locked limits, the pending list, and `extra/` for the runs outside CI |
 | `tests/` | Python tests, test inputs in `tests/cases/`, planted faults in `tests/faults/` |
-| `doc/` | Design review and design failures |
+| `doc/` | Datasheet, design review, design failures, crossings, and the scripts of the plots and the results table |
