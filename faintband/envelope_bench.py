@@ -1,9 +1,6 @@
 """Figures of the envelope bench: the ring against the ideal rectifier and lowpass, and the settled
 offsets of the lowpass with the rectifier's decisions pinned either way."""
 
-import math
-import os
-import sys
 from pathlib import Path
 
 import numpy as np
@@ -79,16 +76,8 @@ def figures(s):
 
 
 def main():
-    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    try:
-        found = figures(samples(folder))
-    except ValueError as error:
-        raise SystemExit(f"envelope: {error}") from None
-    for name, value in found.items():
-        if not math.isfinite(value):
-            raise SystemExit(f"envelope: {name} is not finite")
-        print(f"{name} = {value:.6g}")
+    post.report({"envelope": lambda folder: figures(samples(folder))}, "envelope")
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    main()

@@ -6,20 +6,12 @@ import numpy as np
 
 from . import post, records
 
-# a sample is taken this long before the edge that ends its phase
-LEAD_S = 0.1e-6
-PERIOD_S = 25e-6
 RAMP_STEP_S = 1e-6
 BAND_V = 10e-3
 # phase ends needed after rst falls, so the outputs are seen running before their final values
 RUNNING_PERIODS = 10
 
 NAMES = ["v(p1)", "v(p2)", "v(rst)", "v(vdda)", "v(xdut.v1)", "v(xdut.v2)", "v(xdut.vcm)", "v(env)"]
-
-
-def phase_ends(record, pin):
-    level = 0.5 * np.max(record[pin])
-    return records.falling_edges(record["time"], record[pin], level) - LEAD_S
 
 
 def settle_time(instants, signals, band):
@@ -40,7 +32,7 @@ def settle_time(instants, signals, band):
 def instants(record):
     """Every microsecond from the start of the ramp to the first phase end, then every phase end.
     No pin moves but the supplies before the first phase end, so those samples see no clock edge."""
-    end1, end2 = phase_ends(record, "v(p1)"), phase_ends(record, "v(p2)")
+    end1, end2 = post.phase_ends(record, "v(p1)"), post.phase_ends(record, "v(p2)")
     if len(end1) < 2 or len(end2) < 2:
         raise records.RecordError("fewer than two ends of each phase")
     ends = np.sort(np.r_[end1, end2])

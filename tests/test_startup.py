@@ -5,13 +5,13 @@ import sys
 import numpy as np
 import pytest
 
-from faintband import records, startup
+from faintband import post, records, startup
 
 STEP, PERIOD, RAMP = 0.1e-6, 25e-6, 20e-6
 VDDA, VDDD = 3.3, 1.2
 RELEASE = 150e-6
 # phase ends of the pins below: p1 falls at 37 us and then every period from 62 us, p2 from 74.5 us
-FIRST_END = 37e-6 - startup.LEAD_S
+FIRST_END = 37e-6 - post.LEAD_S
 
 
 def write_record(path, vcm_at=0.5, vcm_rise=30e-6, kick=0.0, kick_on="v(xdut.v1)", kick_until=200e-6,
