@@ -72,8 +72,8 @@ XUTSL test_sel tsl tslb vddd vdda 0 levelup
 XBIAS ibias vcm ib1 ib2 ib3 ib4 vdda 0 bias
 XCLK p1h p2h ten p1e p1d p1s p2e p2d p2s clk tsel ib4 vdda 0 clocks
 XMUX v1 vcm env vtest cinp cinn atest tsel ten tsl vdda 0 testmux
-XRECT v1 vcm cinp cinn rs clk p1s p2s p2d ten cmpa vdda 0 rectifier
-XENV rs env vcm p1e p1d p2e p2d rsth ib3 vdda 0 envelope
+XRECT v1 vcml cinp cinn rs clk p1s p2s p2d ten cmpa vdda 0 rectifier
+XENV rs env vcm vcml p1e p1d p2e p2d rsth ib3 vdda 0 envelope
 XDCMP cmpa cmp vddd 0 leveldown
 
 * LOADS
@@ -114,6 +114,7 @@ XWcinp cinp 0 cparasitic c=5f
 XWcinn cinn 0 cparasitic c=5f
 XWatest atest 0 cparasitic c=10f
 XWrs rs 0 cparasitic c=10f
+XWvcml vcml 0 cparasitic c=10f
 
 .save v(p1) v(p2) v(rst) v(vcm) v(v1) v(env)
 

@@ -163,6 +163,8 @@ Vz8 b8 a8 dc 0 ac 1
 Iz8 0 b8 dc 0 ac 0
 Rfb8 b8 a8x 1
 XL8 b8 0 cap_cmim w=31.57u l=31.57u   $ about 1.5 pF of plates and OTA inputs
+XRD8 b8 d8 0 rhigh w=1u l=72u   $ the envelope block's quiet vcml: 107 kohm
+XD8 d8 0 cap_cmim w=25.8u l=25.8u   $ and 1 pF
 XW8 b8 0 cparasitic c=100f
 
 .control

@@ -22,10 +22,10 @@ XCORE vin v1 v2 vcm p1e p1d p2e p2d rsth th1 th2 th3 th4 th5 th6 th7 th8 th9 th1
 
 * RECTIFIER AND TEST PATH
 XMUX v1 vcm env vtest cinp cinn atest tsel ten tsl vdda vssa testmux
-XRECT v1 vcm cinp cinn rs clk p1s p2s p2d ten cmpa vdda vssa rectifier
+XRECT v1 vcml cinp cinn rs clk p1s p2s p2d ten cmpa vdda vssa rectifier
 
 * ENVELOPE
-XENV rs env vcm p1e p1d p2e p2d rsth ib3 vdda vssa envelope
+XENV rs env vcm vcml p1e p1d p2e p2d rsth ib3 vdda vssa envelope
 
 * ESTIMATED WIRING
 * Routes between blocks at about 0.1 fF per um, on top of each block's own estimate: 5 to 10 fF from a pin
@@ -88,4 +88,5 @@ XWcinp cinp vssa cparasitic c=5f
 XWcinn cinn vssa cparasitic c=5f
 XWatest atest vssa cparasitic c=10f
 XWrs rs vssa cparasitic c=10f
+XWvcml vcml vssa cparasitic c=10f
 .ends channel

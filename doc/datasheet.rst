@@ -153,12 +153,16 @@ corner, and the rows not yet met stand in ``signoff/pending``.
      - 28 us (tt), 33 us (slow), 25 us (fast)
      - every OTA output within 10 mV of its final value; startup
    * - Envelope against the ideal rectifier and lowpass
-     - +3.2% (tt), +1.3% (slow), +5.7% (fast)
+     - -0.11% (tt), -0.06% (slow), -0.07% (fast)
      - ring of 115 mV through 1 kohm, less the idle record; envelope
+   * - Settled lowpass offset, decisions pinned
+     - -0.53 mV to -0.17 mV, at most 0.15 mV between set and clear
+     - v1 held 20 mV above and below vcm, three corners; envelope
 
-The envelope path settles 4 mV to 8 mV above the ideal lowpass, more with the
-rectifier set than clear, because the clock edges kick vcm just as the lowpass
-input is sampled. The envelope at fast and the offset rows are open
+The lowpass's summing-node and top-plate switches have their PMOS in a well on
+vcm, so they do not leak into the summing node at 85 C, and its input capacitor
+and the rectifier's clear state both sample vcml, a copy of vcm through a 100 ns
+lowpass, so the clock edges' kick on vcm does not depend on the decision
 (doc/failures.rst).
 
 Figures

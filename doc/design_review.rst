@@ -120,8 +120,7 @@ cases below. Each is entered here as it bears on the design now.
        below and above env and checking cmp's polarity, the unchanged envelope and
        atest for both values of test_sel.
      - ``testmode`` bench at tt, slow and fast, rows ``testmode_cmp``,
-       ``testmode_atest`` and ``testmode_env`` (the last pending, see the
-       lowpass offset in doc/failures.rst)
+       ``testmode_atest`` and ``testmode_env``
    * - S2
      - The plan gives the trim search no start condition. Started by reset or by
        test_en, it runs during the tester's trip-level ramp with the tone off and

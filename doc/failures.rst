@@ -146,11 +146,46 @@ Decision-dependent lowpass offset
    record at tt it removed both the decision-dependent step and the idle drift,
    and the full envelope bench at fast gave -0.22% on the ring and 0.33 mV between
    the pinned offsets, with both offsets near -3.3 mV and an idle drift of
-   -14 uV a period, still outside their ±2.4 mV and ±13 uV rows. It still needs the
-   records at tt and slow, the margin of the vcm follower with the extra load and
-   the whole channel's runs before it enters the design. An earlier envelope bench with four copies of the path on one set of
-   clocks gave offsets about twice as large, because the copies loaded the shared
-   clock lines, so the bench now runs one copy at a time.
+   -14 uV a period, still outside their ±2.4 mV and ±13 uV rows. An earlier
+   envelope bench with four copies of the path on one set of clocks gave offsets
+   about twice as large, because the copies loaded the shared clock lines, so the
+   bench now runs one copy at a time.
+
+   The third attempt found two more causes and mended all three. First, the
+   common offset left by the second attempt was leakage, not switch charge: on
+   idle records of the path with v1 20 mV below vcm, env drifted -0.9 uV a period
+   at tt, -8.1 uV at tt and 85 C, -3.1 uV at ff and 27 C and -16.6 uV at fast, and
+   with the clocks frozen in p1 or p2 it kept drifting at 85 C. An off PMOS of the
+   shared transmission gate, with its well on vdda and its diffusions at vcm,
+   leaked 0.4 pA into the node at 85 C and 0.85 pA at ff (DC runs of one device),
+   against 10 fA for the NMOS, and seven such sides reach the lowpass's summing
+   node in p1. Second, the 1 pF on vcm changed the vcm waveform that the core's
+   switches sample, and v1 drifted 80 uV a period in idle at tt instead of 9 uV
+   (startup bench, run ``varB.startup.tt``); the well change alone gave 9.6 uV
+   (``varA.startup.tt``). The design now has:
+
+   - ``tgatecm`` (circuits/tgate.sp) on the summing node and both top plates,
+     with the PMOS in a well on vcm, so its diffusions sit at zero bias. With no
+     body effect its channel holds more charge, so it is 0.7 um wide, where a
+     run of one gate between two 200 fF capacitors at vcm left at most 0.13 fC
+     of net charge at any corner.
+   - An NMOS alone as the lowpass's reset switch, so no PMOS diffusion on vdda
+     reaches s3.
+   - A quiet vcml, vcm through 107 kohm with 1 pF, which both in_top and the
+     rectifier's clear state sample, so the kick on vcm cancels with the decision
+     clear and is absent with it set. The core's vcm carries no decoupling.
+
+   The envelope bench (runs ``env4.tt``, ``env4.slow``, ``env4.fast``, schematic)
+   then gives -0.11%, -0.06% and -0.07% on the ring, pinned offsets within
+   -0.53 mV to -0.17 mV, their difference within 0.15 mV and an idle drift of
+   -1.4, -0.9 and -2.4 uV a period. v1's idle drift in the whole channel is now
+   20.6, 15.8 and 44.2 uV a period at tt, slow and fast (``st4``), up from 9, 10
+   and 26 uV, since the core's switches now sample a vcm without the envelope's
+   kicks; it stays inside its ±50 uV row. The same PMOS leakage reaches the
+   core's summing nodes, whose switches still have their wells on vdda. An
+   NMOS-only version of the four lowpass switches gave the same v1 drift
+   (``varN.st.tt``, ``varN.st.fast``) and its envelope run at tt stopped with "timestep too small"
+   in the supply ramp, so it was not taken.
 
 OTA and bias
 ------------

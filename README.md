@@ -152,7 +152,7 @@ eight to eleven runs sharing the 8 cores:
 | ringdown | core alone | tt, slow, fast | 460 | 823 | 2,247 | 1.93 | 15 (17.6 at slow and fast) |
 | coeff | core alone | slow, 8 samples at tt | 74 | 823 | 2,243 | 1.67 | 2.1 |
 | trimspan | core alone | tt, slow, fast | 164 | 844 | 2,305 | 1.80 | 4.9 |
-| envelope | envelope path, four records | tt, slow, fast | 46 + 46 + 36 + 36 | 2,810 | 9,130 | 10.8 | 29.5 |
+| envelope | envelope path, four records | tt, slow, fast | 46 + 46 + 36 + 36 | 2,812 | 9,140 | 11.4 | 31.2 |
 | channel | whole channel | tt, slow, fast | 116 | 2,853 | 9,264 | 35.3 | 68 |
 | startup | whole channel | tt, slow, fast | 40 | 2,815 | 9,163 | 28.0 | 18.7 |
 | testmode | whole channel and an idle lowpass | tt, slow, fast | 32 | 2,816 | 9,187 | 29.1 | 15.5 |
@@ -162,8 +162,8 @@ eight to eleven runs sharing the 8 cores:
 The pm bench is an AC analysis, the offset bench 40 short comparator runs and
 the ratios bench reads the netlist. These counts come from the
 tt runs of each deck made while the benches were built (ringdown
-`scratch.sim.ringdown`, channel `channel_tt`, and the runs of each bench under
-`build/signoff/`), with eight to eleven ngspice runs sharing the machine. The
+`scratch.sim.ringdown`, channel `channel_tt`, envelope `env4.tt`, and the runs of
+each bench under `build/signoff/`), with eight to eleven ngspice runs sharing the machine. The
 ring-down of the core needs about 50 CPU-min over its three corners, where the
 whole channel's ring-down at a 10 ns cap needed about 4.7 CPU-h a corner.
 
