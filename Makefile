@@ -54,7 +54,7 @@ recipe: deps
 
 # CROSSINGS, the shortest bench of each block beyond the three corners of CI
 CROSSINGS := fast_low slow_bcs fast_wcs
-CROSSING_BENCHES := pm offset decoder coeff startup
+CROSSING_BENCHES := pm offset decoder coeff startup envelope
 
 crossings: deps
 	mkdir -p build/crossings

@@ -34,7 +34,7 @@ of CI.
 Every row that these benches print was met at every crossing, on the schematic.
 The figures below are from the runs in ``build/signoff/crossings.BENCH.CORNER``,
 made with ``signoff sim signoff/extra/extra.toml BENCH --corner CORNER`` as the make
-target does, on the design of this commit's circuits.
+target does; the note below the table gives the circuits of each.
 
 .. list-table::
    :header-rows: 1
@@ -46,9 +46,9 @@ target does, on the design of this commit's circuits.
      - fast_wcs
    * - pm (OTA, vcm follower)
      - pm_int1, pm_int2, pm_lpf, pm_vcm (deg)
-     - 75.2, 85.9, 71.3, 84.3
-     - 78.4, 91.3, 74.8, 89.7
-     - 81.8, 91.7, 79.4, 90.3
+     - 75.2, 85.9, 71.3, 82.0
+     - 78.4, 91.3, 74.8, 87.2
+     - 81.8, 91.7, 79.4, 88.1
    * - pm
      - dcgain_int1, dcgain_int2 (dB)
      - 97.9, 98.4
@@ -84,7 +84,23 @@ target does, on the design of this commit's circuits.
      - 17.2, 55.8, 0.86
      - 15.6, 43.0, 0.37
      - 14.8, 64.2, 0.92
+   * - envelope (comparator, rectifier, lowpass, vcm follower)
+     - envelope_corners (%)
+     - -0.10
+     - -0.09
+     - -0.03
+   * - envelope
+     - envelope_offset_high, _low, _diff (mV), envelope_idle_drift (uV)
+     - -0.15, -0.22, 0.07, -1.1
+     - -0.12, -0.14, 0.03, -0.7
+     - -0.37, -0.44, 0.06, -2.3
 
-The envelope path, whose bench is the longest of the short ones, has not been
-run at the crossings. It fails ``envelope_corners`` at fast in CI
-(``signoff/pending``), and the crossings wait for its fix.
+The pm and envelope figures are from the circuits of commit c72782f, which
+mended the envelope path and loaded vcm with the lowpass's quiet vcml. The offset,
+decoder, coeff and startup figures are from the circuits before that commit and
+were not run again. The offset, decoder and coeff benches do not hold the envelope
+block. The startup bench holds the whole channel, and at the CI corners that commit
+moved its idle v1 drift from 9 to 21 uV a period at tt and from 26 to 44 uV at fast,
+inside the ±50 uV row, so the startup figures above are no longer those of the design.
+A run at the crossings with the lowest priority, while CI ran, timed out after
+60 minutes and gave no figure.

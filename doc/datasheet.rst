@@ -108,7 +108,7 @@ Measured figures
 ----------------
 
 All figures are from the schematic with estimated wire and bottom-plate loads on
-every net, from the CI run of ``signoff run signoff/channel.toml``. The core is
+every net, from the CI run of ``signoff run signoff/channel.toml`` on commit c72782f. The core is
 not drawn yet, so no figure is extracted and none is from the model. The README
 lists every row of the specification with its limit and its figure at each
 corner, and the rows not yet met stand in ``signoff/pending``.
@@ -126,7 +126,7 @@ corner, and the rows not yet met stand in ``signoff/pending``.
      - 44.54 Hz (tt), 44.53 Hz (slow), 44.55 Hz (fast)
      - code 15, 10 ms fit; ringdown
    * - Ring frequency and bandwidth, whole channel
-     - 839.57 to 839.64 Hz and 44.53 to 44.54 Hz
+     - 839.58 to 839.63 Hz and 44.53 to 44.55 Hz
      - code 8 on the pins, 2.5 ms fit, three corners; channel
    * - Gain at 840 Hz
      - 17.40 dB at code 0, 20.27 dB at code 8, 22.79 dB at code 15, steps at most 0.377 dB

@@ -33,7 +33,7 @@ Results
 Every figure is from the schematic with estimated wire and bottom-plate loads on
 every net. No block is drawn yet, so nothing is extracted and no figure is from
 the model. The run of each figure is the CI run of `signoff run
-signoff/channel.toml` on a clean clone (`.ci/run` of commit e363ba4), unless the table
+signoff/channel.toml` on a clean clone (`.ci/run` of commit c72782f), unless the table
 says otherwise. Rows not met or not built stand in `signoff/pending` with their
 reasons; CI prints that list.
 
@@ -63,11 +63,11 @@ pending row, with its best figure and the attempts made, is in `signoff/pending`
 | pm_int1 | ≥ 60 | deg | 80.661 | 88.718 | 75.165 | met |
 | pm_int2 | ≥ 60 | deg | 91.859 | 102.1 | 85.897 | met |
 | pm_lpf | ≥ 60 | deg | 77.792 | 87.546 | 71.173 | met |
-| pm_vcm | ≥ 60 | deg | 90.362 | 100.69 | 84.289 | met |
+| pm_vcm | ≥ 60 | deg | 88.123 | 98.332 | 82.074 | met |
 | startup | ≤ 500 | us | 28 | 33.001 | 25 | met |
 | comparator_offset | -15 to 15 | mV | -4.6547 to 4.3481 (2 values) |  |  | met |
 | supply_current | ≤ 80 | uA | 26.285 |  |  | met |
-| envelope_corners | -5 to 5 | % | 3.2448 | 1.3106 | 5.716 | pending |
+| envelope_corners | -5 to 5 | % | -0.11057 | -0.062871 | -0.066662 | met |
 | gain_nominal | 19 to 21 | dB | 20.266 |  |  | met |
 | model_freq | -0.5 to 0.5 | % |  |  |  | pending |
 | trim_gain | 19.5 to 20.5 | dB |  |  |  | pending |
@@ -78,24 +78,24 @@ pending row, with its best figure and the attempts made, is in `signoff/pending`
 | flow_hold_slow | ≥ 0 | ns |  |  |  | pending |
 | flow_setup_fast | ≥ 0 | ns |  |  |  | pending |
 | flow_hold_fast | ≥ 0 | ns |  |  |  | pending |
-| channel_freq (own) | 831.6 to 848.4 | Hz | 839.61 | 839.57 | 839.64 | met |
-| channel_bw (own) | 36 to 54 | Hz | 44.536 | 44.528 | 44.536 | met |
-| channel_gain (own) | 19 to 21 | dB | 20.265 | 20.267 | 20.264 | met |
+| channel_freq (own) | 831.6 to 848.4 | Hz | 839.61 | 839.58 | 839.63 | met |
+| channel_bw (own) | 36 to 54 | Hz | 44.539 | 44.525 | 44.548 | met |
+| channel_gain (own) | 19 to 21 | dB | 20.265 | 20.268 | 20.262 | met |
 | decoder_lines (own) | ≤ 0 | count | 0 | 0 | 0 | met |
-| startup_final (own) | ≤ 15 | mV | 2.0869 | 1.2057 | 2.5331 | met |
-| idle_v1_drift (own) | -50 to 50 | uV | 9.118 | 10.276 | 25.904 | met |
-| idle_env_drift (own) | -150 to 150 | uV | 62.172 | 34.994 | 77.67 | met |
-| idle_v1_swing (own) | ≤ 5 | mV | 0.47126 | 0.23117 | 1.3452 | met |
-| envelope_offset_high (own) | -2.4 to 2.4 | mV | 7.5013 | 4.046 | 8.2692 | pending |
-| envelope_offset_low (own) | -2.4 to 2.4 | mV | 5.1382 | 3.0808 | 4.1541 | pending |
-| envelope_offset_diff (own) | -1.1 to 1.1 | mV | 2.363 | 0.9652 | 4.1151 | pending |
-| envelope_idle_drift (own) | -13 to 13 | uV | 26.044 | 15.728 | 21.42 | pending |
+| startup_final (own) | ≤ 15 | mV | 0.53572 | 0.38927 | 1.1687 | met |
+| idle_v1_drift (own) | -50 to 50 | uV | 20.587 | 15.758 | 44.164 | met |
+| idle_env_drift (own) | -150 to 150 | uV | 6.434 | 4.2417 | 8.9067 | met |
+| idle_v1_swing (own) | ≤ 5 | mV | 0.78061 | 0.37986 | 1.8373 | met |
+| envelope_offset_high (own) | -2.4 to 2.4 | mV | -0.21745 | -0.17026 | -0.3762 | met |
+| envelope_offset_low (own) | -2.4 to 2.4 | mV | -0.26584 | -0.16518 | -0.5252 | met |
+| envelope_offset_diff (own) | -1.1 to 1.1 | mV | 0.048394 | -0.005075 | 0.149 | met |
+| envelope_idle_drift (own) | -13 to 13 | uV | -1.3525 | -0.91842 | -2.4268 | met |
 | dcgain_int1 (own) | ≥ 90 | dB | 98.876 | 98.637 | 98.715 | met |
 | dcgain_int2 (own) | ≥ 90 | dB | 99.375 | 99.149 | 99.194 | met |
 | testmode_cmp (own) | ≤ 0 | count | 0 | 0 | 0 | met |
-| testmode_atest (own) | ≤ 1 | mV | 1e-07 | 1e-07 | 1.25e-05 | met |
-| testmode_env (own) | -5 to 5 | % | 13.727 | 8.1105 | 18.549 | pending |
-| testmode_tone (own) | -0.05 to 0.05 | dB | 0.021293 |  |  | met |
+| testmode_atest (own) | ≤ 1 | mV | 1e-07 | 6.4166e-08 | 8.2e-06 | met |
+| testmode_env (own) | -5 to 5 | % | 0.15176 | -0.08826 | 0.31818 | met |
+| testmode_tone (own) | -0.05 to 0.05 | dB | 0.021482 |  |  | met |
 
 Commands
 --------
@@ -168,13 +168,14 @@ ring-down of the core needs about 50 CPU-min over its three corners, where the
 whole channel's ring-down at a 10 ns cap needed about 4.7 CPU-h a corner.
 
 CI (`make check`) runs the Python tests, every bench of `signoff/channel.toml` at
-its corners and samples, and the planted fault. The clean clone of commit e363ba4
-passed `.ci/run` in 5,847 s (97 minutes) on the 8-core machine, of which the spec
-check took 5,825 s, and its verdict is `SIGNOFF OPEN`. This is inside the
-120 minutes but above the 60 aimed at. The three channel runs set the length:
-each needs about 68 CPU-min, and signoff started them after the shorter benches,
-about 18 to 34 minutes into the check. One or two ngspice runs outside CI
-shared the machine for its first 50 minutes.
+its corners and samples, and the planted fault. The clean clone of commit c72782f
+passed `.ci/run` in 4,945 s (82 minutes) on the 8-core machine, of which the spec
+check took 4,927 s, and its verdict is `SIGNOFF OPEN`, with 40 of 49 spec items
+passed and the nine rows of the model, the trim search, the logic and the flow
+open. This is inside the 120 minutes but above the 60 aimed at. The three channel
+runs set the length: each needs about 68 CPU-min, and signoff started them 13 to
+23 minutes into the check. Six ngspice runs at the lowest priority shared the
+machine for the first 60 minutes and three at normal priority for the last 20.
 
 Layout of the sources
 ---------------------
