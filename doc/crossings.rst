@@ -76,14 +76,14 @@ target does; the note below the table gives the circuits of each.
      - 839.08 to 839.97 Hz
    * - startup (whole channel)
      - startup (us), startup_final (mV)
-     - 25.0, 1.83
-     - 26.0, 1.48
-     - 31.0, 2.10
+     - 24.0, 0.75
+     - 26.0, 0.48
+     - 30.0, 0.81
    * - startup
      - idle_v1_drift, idle_env_drift (uV), idle_v1_swing (mV)
-     - 17.2, 55.8, 0.86
-     - 15.6, 43.0, 0.37
-     - 14.8, 64.2, 0.92
+     - 29.0, 7.6, 1.17
+     - 22.3, 5.4, 0.55
+     - 29.4, 6.8, 1.31
    * - envelope (comparator, rectifier, lowpass, vcm follower)
      - envelope_corners (%)
      - -0.10
@@ -95,12 +95,7 @@ target does; the note below the table gives the circuits of each.
      - -0.12, -0.14, 0.03, -0.7
      - -0.37, -0.44, 0.06, -2.3
 
-The pm and envelope figures are from the circuits of commit c72782f, which
-mended the envelope path and loaded vcm with the lowpass's quiet vcml. The offset,
-decoder, coeff and startup figures are from the circuits before that commit and
-were not run again. The offset, decoder and coeff benches do not hold the envelope
-block. The startup bench holds the whole channel, and at the CI corners that commit
-moved its idle v1 drift from 9 to 21 uV a period at tt and from 26 to 44 uV at fast,
-inside the ±50 uV row, so the startup figures above are no longer those of the design.
-A run at the crossings with the lowest priority, while CI ran, timed out after
-60 minutes and gave no figure.
+The pm, startup and envelope figures are from the circuits of commit c72782f,
+which mended the envelope path and loaded vcm with the lowpass's quiet vcml. The
+offset, decoder and coeff figures are from the circuits before that commit and were
+not run again; those benches do not hold the envelope block.
