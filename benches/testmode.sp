@@ -25,8 +25,9 @@ Vtsel tsel_source 0 pwl(0 0 {swap} 0 {swap+5n} {vddd})
 
 * IDLE LOWPASS
 * A copy of the envelope lowpass on the channel's own phases, vcm and reset, with its input
-* held at its own vcml, as the rectifier holds rs when clear. Switch charge moves the lowpass's level with a time constant of 182 periods,
-* so the envelope is taken against this copy rather than against its level before the packet.
+* held at its own vcml, as the rectifier holds rs when clear. Switch charge moves the lowpass's
+* level with a time constant of 182 periods, so the envelope is taken against this copy rather
+* than against its level before the packet.
 * Its bias is a mirror of its own, as in the bias block: an ideal current source into the OTA
 * stops the transient during the supply ramp, and so does a further unit on ibias at slow.
 Xidle vcml_idle env_idle xdut.vcm vcml_idle xdut.p1e xdut.p1d xdut.p2e xdut.p2d xdut.rsth ib_idle vdda 0 envelope
