@@ -3,7 +3,7 @@ CORNER ?= tt
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all deps gmid size ringdown swapped crossings recipe plots test check signoff pending clean
+.PHONY: all deps gmid size layout ringdown swapped crossings recipe plots test check signoff pending clean
 
 all: check
 
@@ -24,12 +24,26 @@ gmid: build/gmid/nmos_tt.npz
 size: gmid
 	$(PYTHON) sizing/ota.py
 
+# LAYOUT OF THE CORE
+# Magic's netlist writes the array's units one by one; the simulated netlist merges the parallel ones.
+LAYOUT := build/layout/core.gds
+MERGED := build/layout/core_merged.spice
+
+$(LAYOUT): layout/core.py build/deps.stamp
+	$(PYTHON) layout/core.py $@
+
+$(MERGED): $(LAYOUT) faintband/extracted.py $(wildcard circuits/*.sp) signoff/core.toml
+	signoff extract signoff/core.toml core -D merged= --out build/signoff/core.extract
+	$(PYTHON) -m faintband.extracted merge core build/extracted/core.spice $@
+
+layout: $(MERGED)
+
 # MAIN JOB, the ring-down of the resonator core and its figures
-ringdown: deps
+ringdown: deps layout
 	signoff sim signoff/channel.toml ringdown --corner $(CORNER)
 
 # TEST CASE OF THE FIT, the ring-down with p1 and p2 exchanged beside the normal one
-swapped: deps
+swapped: deps layout
 	signoff sim signoff/channel.toml ringdown --corner tt --out build/signoff/swapped.normal
 	signoff sim signoff/extra/extra.toml ringswap --corner tt --out build/signoff/swapped.exchanged
 	$(PYTHON) tests/cases/ring_phase_ends.py build/signoff/swapped.normal/spec/ringdown/tt/ring.txt \
@@ -38,7 +52,7 @@ swapped: deps
 # STEP RECIPE, v1 after the packet against the 10 ns cap over 40 periods
 RELATIVE := sed -e 's\#include \.\./\#include ../../\#' -e 's\#include \([a-z]*\.inc\)\#include ../../benches/\1\#'
 
-recipe: deps
+recipe: deps layout
 	mkdir -p build/recipe
 	$(RELATIVE) -e 's/^\.tran .*/.tran 0.1u 1.5m 0 1u uic/' benches/ringdown.sp > build/recipe/core_recipe.sp
 	$(RELATIVE) -e 's/^\.tran .*/.tran 0.1u 1.5m 0 10n uic/' benches/ringdown.sp > build/recipe/core_strict.sp
@@ -56,7 +70,7 @@ recipe: deps
 CROSSINGS := fast_low slow_bcs fast_wcs
 CROSSING_BENCHES := pm offset decoder coeff startup envelope
 
-crossings: deps
+crossings: deps layout
 	mkdir -p build/crossings
 	for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do \
 		signoff sim signoff/extra/extra.toml $$bench --corner $$corner --out build/signoff/crossings.$$bench.$$corner \
@@ -72,8 +86,15 @@ plots: deps
 test: deps
 	$(PYTHON) -m pytest -q tests
 
-signoff: deps
-	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+# The configurations run side by side and print their tables in turn.
+signoff: deps layout
+	@mkdir -p build/runs
+	@for config in $(CONFIGS); do name=$$(basename $$config .toml); \
+		(signoff run $$config > build/runs/$$name.log 2>&1; echo $$? > build/runs/$$name.rc) & \
+	done; wait
+	@status=0; for config in $(CONFIGS); do name=$$(basename $$config .toml); \
+		cat build/runs/$$name.log; [ "$$(cat build/runs/$$name.rc)" = 0 ] || status=1; \
+	done; exit $$status
 
 pending:
 	@echo "Open items (signoff/pending):"

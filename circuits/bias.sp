@@ -43,4 +43,6 @@ XWbottom1 bottom1 vssa cparasitic c=1f
 XWbottom2 bottom2 vssa cparasitic c=1f
 XWbottom3 bottom3 vssa cparasitic c=1f
 XWvcm vcm vssa cparasitic c=5f
+XWota_out vcm vssa cparasitic c=45f   $ bottom plate of the follower's 4 pF; the OTA is drawn in the core
+XWota_ib ibf vssa cparasitic c=3f
 .ends bias

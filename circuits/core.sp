@@ -109,37 +109,4 @@ XCL4 cl_top s2 p2e p2eb vdda vssa tgate
 * CAPACITORS
 XARRAY s1 v1 cc_top cc_bot ct_top ct_bot s2 v2 cl_top cl_bot in_top in_bot strip1 strip2 strip3 strip4 strip5 strip6 strip7 strip8 strip9 strip10 strip11 strip12 strip13 strip14 strip15 caparray
 
-* ESTIMATED WIRING
-* Bottom plates carry about 1% of their capacitor to substrate, and every summing or switch node a few fF of wire.
-* Couplings between the integrators are set at their layout budgets until the core is drawn.
-XWv1 v1 vssa cparasitic c=75f
-XWv2 v2 vssa cparasitic c=15f
-XWcc_bot cc_bot vssa cparasitic c=12f
-XWin_bot in_bot vssa cparasitic c=10f
-XWcl_bot cl_bot vssa cparasitic c=5f
-XWct_bot ct_bot vssa cparasitic c=3f
-XWs1 s1 vssa cparasitic c=20f
-XWs2 s2 vssa cparasitic c=10f
-XWin_top in_top vssa cparasitic c=8f
-XWcc_top cc_top vssa cparasitic c=8f
-XWct_top ct_top vssa cparasitic c=4f
-XWcl_top cl_top vssa cparasitic c=4f
-XWstrip1 strip1 vssa cparasitic c=2f
-XWstrip2 strip2 vssa cparasitic c=2f
-XWstrip3 strip3 vssa cparasitic c=2f
-XWstrip4 strip4 vssa cparasitic c=2f
-XWstrip5 strip5 vssa cparasitic c=2f
-XWstrip6 strip6 vssa cparasitic c=2f
-XWstrip7 strip7 vssa cparasitic c=2f
-XWstrip8 strip8 vssa cparasitic c=2f
-XWstrip9 strip9 vssa cparasitic c=2f
-XWstrip10 strip10 vssa cparasitic c=2f
-XWstrip11 strip11 vssa cparasitic c=2f
-XWstrip12 strip12 vssa cparasitic c=2f
-XWstrip13 strip13 vssa cparasitic c=2f
-XWstrip14 strip14 vssa cparasitic c=2f
-XWstrip15 strip15 vssa cparasitic c=2f
-XKV2S1 v2 s1 cparasitic c=0.1f   $ coupling budget onto summing node 1
-XKV1S2 v1 s2 cparasitic c=0.4f   $ coupling budget onto summing node 2
-XKV1CT v1 ct_top cparasitic c=25a   $ coupling budget onto CT
 .ends core

@@ -39,6 +39,10 @@ XRVL vcm vcml vssa rhigh w=1u l=72u   $ about 107 kohm; the input draws at most 
 XCVL vcml vssa cap_cmim w=25.8u l=25.8u   $ about 1 pF, 100 ns with XRVL
 
 * ESTIMATED WIRING
+* The OTA is drawn in the core and has no estimates of its own, so its output bottom plate and bias
+* gate line are estimated here. Its inner nodes have no estimate outside the core.
+XWota_out env vssa cparasitic c=45f   $ bottom plate of the OTA's 4 pF
+XWota_ib ib vssa cparasitic c=3f
 XWenv env vssa cparasitic c=40f
 XWs3 s3 vssa cparasitic c=10f
 XWin_top in_top vssa cparasitic c=3f

@@ -21,13 +21,4 @@ XM7 out ib vdda vdda sg13_hv_pmos w=19.2u l=2u ng=8 as=4.368p ad=3.648p ps=27.64
 XRZ first zero vssa rhigh w=1u l=18u   $ about 25 kohm, zero near the output pole at 2 pF
 XCC zero out cap_cmim w=51.5u l=51.5u   $ 4.0 pF for 400 kHz GBW, bottom plate on the output
 
-* ESTIMATED WIRING
-* The compensation capacitor's bottom plate adds about 1% of its 4 pF to the output, and the inner nodes
-* a few um of metal. The inputs take their estimates from the summing node or vcm of the block around the OTA.
-XWout out vssa cparasitic c=45f
-XWfirst first vssa cparasitic c=3f
-XWzero zero vssa cparasitic c=2f
-XWleft left vssa cparasitic c=2f
-XWtail tail vssa cparasitic c=3f
-XWib ib vssa cparasitic c=3f   $ gates of the diode, the tail and the eight output units
 .ends ota

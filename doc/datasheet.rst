@@ -165,6 +165,24 @@ and the rectifier's clear state both sample vcml, a copy of vcm through a 100 ns
 lowpass, so the clock edges' kick on vcm does not depend on the decision
 (doc/failures.rst).
 
+Layout
+------
+
+The resonator core is drawn (``layout/core.py``) and every bench that holds it
+simulates its extracted netlist: Magic's capacitance extraction with the parallel
+unit MIMs merged, within 1 aF of Magic's on every pair of nets. The other blocks
+are still schematics with estimated loads. The core measures 339 um by 209 um.
+Its capacitor array keeps the units of each integrator about one centre inside a
+ring of dummies, with the top plates on the summing-node side, and plate
+capacitors across CC, CL, CIN and CT restore the parasitic share that the units
+lose to their neighbours' summing node (doc/failures.rst).
+
+.. figure:: core_layout.png
+
+   The core as drawn by layout/core.py: the switch field at the bottom, the
+   channel of Metal5 tracks over a Metal4 plane, and OTA 1, the capacitor array
+   and OTA 2 above it. Plot by doc/plots.py.
+
 Figures
 -------
 

@@ -141,8 +141,9 @@ cases below. Each is entered here as it bears on the design now.
      - Separate limits before layout: 0.1 fF from v2 onto summing node 1 and
        0.4 fF from v1 onto summing node 2, both wires shielded. The core schematic
        carries exactly these couplings as its estimates (``XKV2S1``, ``XKV1S2``).
-     - ``coeff`` and ``trimspan`` rows on the schematic; the extracted check waits
-       for the core layout (pending)
+     - ``coeff`` and ``trimspan`` rows, now on the extracted core; the couplings
+       themselves are the own rows ``coupling_v2_s1``, ``coupling_v1_s2`` and
+       ``coupling_v1_ct`` of ``signoff/core.toml``, read from the extracted netlist
 
 Review of the first cut
 -----------------------
@@ -284,4 +285,7 @@ Review of the revised bench plan
      - Breaks the extracted rows
      - The project's extracted netlist merges parallel unit MIMs, tested net pair
        by net pair against Magic's.
-     - Waits for the core layout (pending ``core_layout``)
+     - ``faintband.extracted`` (``tests/test_extracted.py``) and ``make layout``,
+       which refuses a merged netlist more than 1 aF off Magic's on any net pair;
+       the idle rows ``core_idle_v1_drift`` and ``core_idle_v2_drift`` of
+       ``signoff/core.toml`` on the extracted core

@@ -193,3 +193,72 @@ OTA and bias
 Mirror ratio offset
    The bias mirror outputs run about 3% high because their drains sit 1.8 V above
    the diode. L = 5 um keeps the error at that level, and it is accepted.
+
+Core layout
+-----------
+
+Ratio capacitors of the array read high after the first drawing
+   In the first drawing of the array the summing-node lines ran on the same
+   metal as the bottom-plate lines, beside them. The extracted array put CT 41%
+   high and CC and CL 7% high, because each line coupled to the driven plates
+   and lines of its own column and not in proportion to its unit count. The top
+   nets now run on Metal2 under a Metal3 shield on vssa, the bottom nets on Metal4
+   under the plates, a Metal5 strip on vssa guards each top-plate tap, and a vssa
+   riser stands between any summing-node stub and a driven one. The parasitic
+   of every ratio capacitor is now about 0.54 fF a unit, and the ratios move by
+   at most 0.12% (aT) in the extraction of the array alone.
+
+Coefficients of the extracted core off their ratios
+   Three layouts of the channel between the switch field and the array were
+   simulated on the coefficient bench at slow (``signoff sim``).
+
+   * In the first, each net had one Metal4 track, and v1 and s1, cc_top and
+     cc_bot, cl_top and cl_bot lay on neighbouring tracks. Each pair added to its
+     branch: aL +1.45%, aC +0.54%, aT +0.36%, ain -0.30% (run ``x.coeff.slow``),
+     and the core rang at 849.6 Hz at tt, past the limit (run ``try.ring.tt``).
+   * In the second, the summing-node side nets took the tracks next to the
+     array, the driven nets those next to the switches, every track moved to
+     Metal5 over a Metal4 plane on vssa, and the switch field was placed so that
+     no long riser of one kind runs beside one of the other. Every input branch
+     then read low: ain -0.38%, aL -0.78%, aC -0.44%, aT -0.53%, and the ring
+     fell to 834.0 Hz (runs ``v3.coeff.slow`` and ``v3.ring.tt``). Runs of the
+     same deck with parts of the extracted couplings removed found the cause.
+     With only the capacitances to ground kept, every coefficient was within
+     0.03%. With only those between the summing-node side and the driven nets,
+     the whole error came back. 20 fF added from cc_bot to cc_top or to in_top
+     raised aC by 1.93%, but 20 fF from cc_bot straight into s1 moved aC by
+     0.03% and aT by 4.8%, because the charge coupled into s1 in one phase
+     leaves it in the other. The array's units couple to their neighbours'
+     summing node, so each input branch lost part of its parasitic share, by
+     its own amount.
+   * The third adds a plate capacitor of Metal4 under Metal5 across each input
+     branch, sized from the extracted couplings of the core: 4.5 fF on CC, 1.0 fF
+     on CL and 2.2 fF on CIN. With 0.3 fF on CT as well, ain, aL and aC came
+     within 0.02% and aT read +0.43% (run ``v4.coeff.slow``). A run without
+     CT's capacitor put aT at -0.10% plus what its own stubs added, so it was cut
+     to a 1 um plate with its stubs 6 um apart. Then ain read -0.008%, aL
+     -0.048%, aC -0.012% and aT +0.118%, and the mismatch samples rang at
+     838.6 Hz to 840.3 Hz (run ``v5.coeff.slow``). The capacitors are sized
+     at slow, where the MIM reads 10% high. Metal capacitance does not follow
+     the MIM's corners, so at tt and fast each correction is estimated to be off
+     by a tenth to a fifth of its share, 0.05% to 0.16%, which the ring-down
+     rows at those corners include.
+
+LVS refuses the estimated wire loads
+   signoff's LVS refuses the kit's cparasitic instances as ideal elements, which
+   cannot be drawn ("the schematic holds ideal elements"). The core's estimated
+   loads were dropped with its layout, and so were the OTA's, since the OTA is
+   drawn in the core. Where the OTA is still a schematic (the lowpass and the
+   vcm follower), its output bottom plate and bias line are estimated in the
+   block around it, and its inner nodes have no estimate.
+
+Via stack PCell broken by string counts
+   The kit's via_stack PCell takes its column and row counts as integers. Given
+   as strings, as the other PCells take their parameters, they break it. The
+   layout script passes them as integers.
+
+Extraction refuses a netlist that is not made yet
+   ``signoff extract`` checks the ``extracted`` path of the cell before it
+   writes Magic's netlist, which the merged netlist is made from. The core's
+   configuration takes the path from ``[vars]``, and ``make layout`` extracts with
+   it empty.

@@ -13,6 +13,10 @@ sys.path.insert(0, str(ROOT))
 from faintband import loops as loop_gains, post, records  # noqa: E402
 
 RING = ROOT / "build/signoff/channel.sim.ringdown/spec/ringdown/tt"
+LAYOUT = ROOT / "build/layout/core.gds"
+# GDS layer: colour, drawn from the bottom up
+LAYER_COLOURS = {31: "#d8d8a0", 1: "#3c9a3c", 5: "#c83232", 8: "#3050c8", 10: "#8040c0", 30: "#20a0a0", 50: "#c08020",
+                 67: "#909090", 36: "#e07070", 126: "#604020"}
 LOOPS = ROOT / "build/signoff/channel.sim.pm/spec/pm/tt"
 
 
@@ -26,6 +30,24 @@ def ring(folder, out):
     axis.set_title("Ring-down of the core after one packet, code 15, tt, schematic")
     axis.legend(fontsize=8)
     axis.grid(alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(out, dpi=110)
+
+
+def layout(gds, out):
+    import gdstk
+    cell = gdstk.read_gds(gds).top_level()[0]
+    figure, axis = plt.subplots(figsize=(6.4, 4.2))
+    for layer, colour in LAYER_COLOURS.items():
+        shapes = cell.get_polygons(layer=layer, datatype=0)
+        for shape in shapes:
+            axis.fill(*shape.points.T, color=colour, alpha=0.45, linewidth=0)
+    (x0, y0), (x1, y1) = cell.bounding_box()
+    axis.set_xlim(x0, x1)
+    axis.set_ylim(y0, y1)
+    axis.set_aspect("equal")
+    axis.set_xlabel("um")
+    axis.set_title("Resonator core as drawn by layout/core.py", fontsize=9)
     figure.tight_layout()
     figure.savefig(out, dpi=110)
 
@@ -53,3 +75,4 @@ def loops(folder, out):
 if __name__ == "__main__":
     ring(RING, ROOT / "doc/ring_tt.png")
     loops(LOOPS, ROOT / "doc/loops_tt.png")
+    layout(LAYOUT, ROOT / "doc/core_layout.png")

@@ -1,4 +1,4 @@
-"""Writes the README's results table from the spec figures of a signoff run (values.csv)."""
+"""Writes a results table of the README from the spec figures of a signoff run (values.csv)."""
 
 import csv
 import sys
@@ -10,10 +10,10 @@ ROOT = Path(__file__).resolve().parent.parent
 CORNERS = ["tt", "slow", "fast"]
 
 
-def rows():
+def rows(config):
     """Name, limit text and unit of every row, in the order of the configuration and its limits."""
     found = []
-    for name in ("signoff/channel.limits.toml", "signoff/channel.toml"):
+    for name in (f"signoff/{config}.limits.toml", f"signoff/{config}.toml"):
         for spec in tomllib.loads((ROOT / name).read_text()).get("spec", []):
             low, high = spec.get("min"), spec.get("max")
             limit = f"{low:g} to {high:g}" if low is not None and high is not None else (f"≥ {low:g}" if low is not None else f"≤ {high:g}")
@@ -40,12 +40,14 @@ def cell(samples):
 
 
 def main():
-    values = figures(sys.argv[1])
+    if len(sys.argv) != 3:
+        raise SystemExit("usage: results.py CONFIG VALUES_CSV")
+    config, values = sys.argv[1], figures(sys.argv[2])
     pending = (ROOT / "signoff/pending").read_text()
     print("| Row | Limit | Unit | tt | slow | fast | Status |")
     print("|---|---|---|---|---|---|---|")
-    for title, name, limit, unit in rows():
-        status = "pending" if f"channel:spec:{name} " in pending else ("not run" if name not in values else "met")
+    for title, name, limit, unit in rows(config):
+        status = "pending" if f"{config}:spec:{name} " in pending else ("not run" if name not in values else "met")
         figures_of = [cell(values[name][corner]) if name in values else "" for corner in CORNERS]
         print(f"| {title} | {limit} | {unit} | {' | '.join(figures_of)} | {status} |")
 

@@ -121,7 +121,19 @@ def idle(folder, name="startup.txt"):
             "v1_swing_mv": 1e3 * float(np.max(np.abs(s["v1"][after])))}
 
 
-BENCHES = {"ringdown": ringdown, "ringswap": ringswap, "channel": channel}
+def core_idle(folder, name="idle.txt"):
+    """Drift a period of v1 and v2 of the core alone after the reset with no input."""
+    record = records.read(Path(folder) / name, list(CORE.values()))
+    end1, _, s = phase_samples(record, CORE, ["v1", "v2", "vin"], [])
+    after = slice(released(record, end1) + 2, len(end1))
+    if np.ptp(s["vin"][after]) > 1e-3:
+        raise records.RecordError("the input moves in an idle record")
+    v1_drift, _ = trend(s["v1"][after])
+    v2_drift, _ = trend(s["v2"][after])
+    return {"v1_drift_uv": 1e6 * v1_drift, "v2_drift_uv": 1e6 * v2_drift}
+
+
+BENCHES = {"ringdown": ringdown, "ringswap": ringswap, "channel": channel, "idle": core_idle}
 
 
 def report(benches, bench, *more):

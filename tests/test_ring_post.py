@@ -179,18 +179,20 @@ def test_channel_missing_record_fails(tmp_path):
 
 
 # IDLE
-def idle_record(path, v1_slope, env_slope, periods=46, moving_input=False):
-    columns = ring_columns(periods, 840, 45, post.CHANNEL)
+def idle_record(path, slopes, names=post.CHANNEL, periods=46, moving_input=False):
+    """Phases and reset with each named column drifting from the reset on by its slope a period."""
+    columns = ring_columns(periods, 840, 45, names)
     n = np.arange(periods)
     after = np.maximum(n - 4, 0)
-    columns[post.CHANNEL["v1"]] = held(periods, VCM + v1_slope * after, 0.5e-6)
-    columns[post.CHANNEL["env"]] = held(periods, VCM + env_slope * after, 1e-6)
-    columns[post.CHANNEL["vin"]] = held(periods, VCM + (0.01 * (n % 2) if moving_input else 0 * n), 1e-6)
+    changes = {"v1": 0.5e-6, "v2": 13e-6, "env": 1e-6}
+    for name, slope in slopes.items():
+        columns[names[name]] = held(periods, VCM + slope * after, changes[name])
+    columns[names["vin"]] = held(periods, VCM + (0.01 * (n % 2) if moving_input else 0 * n), 1e-6)
     write(path, columns, grid(columns))
 
 
 def test_idle_drifts_with_their_signs(tmp_path):
-    idle_record(tmp_path / "startup.txt", 40e-6, -150e-6)
+    idle_record(tmp_path / "startup.txt", {"v1": 40e-6, "env": -150e-6})
     figures = post.idle(tmp_path)
     assert figures["v1_drift_uv"] == pytest.approx(40, abs=0.01)
     assert figures["env_drift_uv"] == pytest.approx(-150, abs=0.01)
@@ -198,13 +200,39 @@ def test_idle_drifts_with_their_signs(tmp_path):
 
 
 def test_idle_columns_are_not_exchanged(tmp_path):
-    idle_record(tmp_path / "startup.txt", -150e-6, 40e-6)
+    idle_record(tmp_path / "startup.txt", {"v1": -150e-6, "env": 40e-6})
     figures = post.idle(tmp_path)
     assert figures["v1_drift_uv"] == pytest.approx(-150, abs=0.01)
     assert figures["env_drift_uv"] == pytest.approx(40, abs=0.01)
 
 
 def test_idle_with_an_input_fails(tmp_path):
-    idle_record(tmp_path / "startup.txt", 40e-6, -150e-6, moving_input=True)
+    idle_record(tmp_path / "startup.txt", {"v1": 40e-6, "env": -150e-6}, moving_input=True)
     with pytest.raises(records.RecordError):
         post.idle(tmp_path)
+
+
+# CORE IDLE
+def test_core_idle_drifts_with_their_signs(tmp_path):
+    idle_record(tmp_path / "idle.txt", {"v1": 30e-6, "v2": -70e-6}, post.CORE)
+    figures = post.core_idle(tmp_path)
+    assert figures["v1_drift_uv"] == pytest.approx(30, abs=0.01)
+    assert figures["v2_drift_uv"] == pytest.approx(-70, abs=0.01)
+
+
+def test_core_idle_columns_are_not_exchanged(tmp_path):
+    idle_record(tmp_path / "idle.txt", {"v1": -70e-6, "v2": 30e-6}, post.CORE)
+    figures = post.core_idle(tmp_path)
+    assert figures["v1_drift_uv"] == pytest.approx(-70, abs=0.01)
+    assert figures["v2_drift_uv"] == pytest.approx(30, abs=0.01)
+
+
+def test_core_idle_with_an_input_fails(tmp_path):
+    idle_record(tmp_path / "idle.txt", {"v1": 30e-6, "v2": -70e-6}, post.CORE, moving_input=True)
+    with pytest.raises(records.RecordError):
+        post.core_idle(tmp_path)
+
+
+def test_core_idle_missing_record_fails(tmp_path):
+    with pytest.raises(records.RecordError):
+        post.core_idle(tmp_path)

@@ -177,12 +177,45 @@ runs set the length: each needs about 68 CPU-min, and signoff started them 13 to
 23 minutes into the check. Six ngspice runs at the lowest priority shared the
 machine for the first 60 minutes and three at normal priority for the last 20.
 
+Layout of the core
+------------------
+
+The resonator core is drawn by `layout/core.py`, a gdstk script that generates each
+of the kit's PCells alone in KLayout's Python into `build/layout/pcells` and lays
+the wiring itself. The switch field (48 transmission gates and 20 local inverters
+in one row, NMOS over a vssa-tied substrate strip and PMOS in a vdda well) lies at
+the bottom. Above it runs a channel of Metal5 tracks, one for each net, over a
+Metal4 plane on vssa, so a riser crosses the other nets' tracks shielded. Over the
+channel sit OTA 1, the capacitor array and OTA 2, mirrored. In the array,
+integrator 1's CF1, CC, CT and CIN base share one centre in 27 by 19 units with
+the 15 ladder strips in a row at its edge, and integrator 2's CF2 and CL share
+another in 9 by 7, each in a ring of dummy units, with a vssa wall between them.
+Top plates are on the summing-node side. The order of the switches and of the
+tracks keeps v1 away from s2 and the top plate of CT, and v2 away from s1, and
+the script refuses a riser of one that crosses a track of the other.
+
+A bottom plate in the array also couples to its neighbours' summing node, and
+charge coupled straight into s1 or s2 leaves again in the other phase, so the
+input branches first read 0.4% to 0.8% below their ratios (doc/failures.rst).
+Four plate capacitors of Metal4 under Metal5, one across each input branch, give
+back the missing share. The layout plot is `doc/core_layout.png`.
+
+`make layout` builds the GDS, extracts it with signoff's Magic extraction
+(capacitance only) and writes the netlist that is simulated,
+`build/layout/core_merged.spice`. It is Magic's netlist with every group of
+parallel unit MIMs between the same two nets written as one cap_cmim of their
+total area and perimeter (`faintband/extracted.py`), because hundreds of unit
+instances make ngspice leak into the summing nodes. Every other element is kept,
+and the merge fails if the capacitance between any two nets differs from
+Magic's by more than 1 aF. No GDS or extracted netlist is committed.
+
 Layout of the sources
 ---------------------
 
 | Folder | Contents |
 |---|---|
 | `circuits/` | One block a file, hand-written SPICE subcircuits |
+| `layout/` | The gdstk script of the resonator core |
 | `benches/` | ngspice testbenches, sharing `pins.inc` (whole channel), `core.inc` (core alone) and `guide.inc` (step guide) |
 | `faintband/` | Measurement code: ring-down fit, coefficient identification, envelope, loop gains, netlist ratios, post-processing of each bench, gm/ID tables |
 | `sizing/` | gm/ID sweep and the OTA sizing script |
