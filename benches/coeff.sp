@@ -1,6 +1,5 @@
 coeff: resonator core alone at the nominal code, one packet after rst, recursion identified from phase ends
 .include ../circuits/core.sp
-.include ../circuits/bias.sp
 .include core.inc
 
 .param reset_end={clock_start+4*period}

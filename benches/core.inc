@@ -9,14 +9,17 @@
 .param swap=0
 
 * SUPPLY AND BIAS
-* The bias block makes vcm and the two OTA currents, as in the channel. Its envelope and
-* clock branches sink into 1 Mohm loads.
+* The bias block as the core sees it: the vcm follower fits 60 ohm in series with 6.6 mH
+* parallel to 15 kohm, and each OTA's bias line is a 0.5 uA sink with 120 Mohm across it.
 Vdda vdda 0 pwl(0 0 {ramp} {vdd})
-Vbias bias_supply 0 pwl(0 0 {ramp} {vdd})
-Ibias bias_supply ibias pwl(0 0 {ramp} 1u)
-Rib3 vdda ib3 1meg
-Rib4 vdda ib4 1meg
-xbias ibias vcm ib1 ib2 ib3 ib4 vdda 0 bias
+Vvcm vcm_source 0 pwl(0 0 {ramp} {vcm})
+Rvcm vcm_source vcm_follower 60
+Lvcm vcm_follower vcm 6.6m
+Rvcm_high vcm_follower vcm 15k
+Iib1 ib1 0 pwl(0 0 {ramp} 0.5u)
+Rib1 ib1 0 120meg
+Iib2 ib2 0 pwl(0 0 {ramp} 0.5u)
+Rib2 ib2 0 120meg
 
 * PHASES
 * Edges and delays of the clocks block at tt, 1 kohm behind each. p1e and p2e close

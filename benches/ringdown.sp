@@ -1,6 +1,5 @@
 ringdown: resonator core alone, one packet after rst at code 15, fit over 10 ms
 .include ../circuits/core.sp
-.include ../circuits/bias.sp
 .include core.inc
 
 .param reset_end={clock_start+4*period}

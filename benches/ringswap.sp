@@ -1,6 +1,5 @@
 ringswap: resonator core alone with p1 and p2 exchanged, one packet after rst at code 15
 .include ../circuits/core.sp
-.include ../circuits/bias.sp
 .include core.inc
 .param swap=1
 

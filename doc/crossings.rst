@@ -7,6 +7,10 @@ the shortest bench of each block also runs at the three corners below, with
 ``make crossings`` (``signoff/extra/extra.toml``). Slow and cold is the slow corner
 of CI.
 
+Every figure below is from runs made before the core was drawn, on its schematic
+with estimated loads. ``make crossings`` now simulates the extracted core, and
+these runs have not been repeated on it.
+
 .. list-table::
    :header-rows: 1
 

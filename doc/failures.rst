@@ -49,8 +49,13 @@ Whole-channel period too slow for CI
 Core deck with a modelled vcm
    A first core deck modelled the vcm follower as an R-L network fitted to its
    impedance. Its 6.6 mH inductor held the step near 50 ns between edges and
-   cost most of the deck's time points. The deck now uses the real bias block
-   with its follower, which is cheaper and true to the channel.
+   cost most of the deck's time points, so the deck took the real bias block
+   instead. Once the core was drawn, signoff judged the core's own rows only on
+   the schematic, because the deck held the bias block, which has no layout.
+   The deck models the bias block's outputs again (60 ohm in series with 6.6 mH
+   parallel to 15 kohm on vcm, a 0.5 uA sink with 120 Mohm on each bias line).
+   With the step guide this costs 30% more time points and no more CPU a period
+   than the bias block (runs ``v6.idle.fast`` and ``v4.idle.tt``).
 
 Comparator and rectifier
 ------------------------

@@ -30,15 +30,20 @@ from vdda = 3.0 V to 3.6 V; the digital pins are 1.2 V logic on vddd.
 Results
 -------
 
-Every figure is from the schematic with estimated wire and bottom-plate loads on
-every net. No block is drawn yet, so nothing is extracted and no figure is from
-the model. The run of each figure is the CI run of `signoff run
-signoff/channel.toml` on a clean clone (`.ci/run` of commit c72782f), unless the table
-says otherwise. Rows not met or not built stand in `signoff/pending` with their
-reasons; CI prints that list.
+The resonator core is drawn (Layout of the core, below), and every bench that
+holds it simulates its extracted netlist: ringdown, coeff, trimspan, ratios,
+channel, startup, testmode and tone, and the ring and idle benches of the core's
+own configuration. The other blocks are schematics with estimated wire and
+bottom-plate loads on every net, and the envelope, offset, decoder and pm benches
+hold no core. No figure is from the model. The run of each figure is the CI run
+of `signoff run signoff/channel.toml` and `signoff run signoff/core.toml` on a
+clean clone (`.ci/run` of commit CICOMMIT), unless the table says otherwise. Rows
+not met or not built stand in `signoff/pending` with their reasons; CI prints that
+list.
 
-The table is written by `python3 doc/results.py build/signoff/channel/spec/values.csv`
-from the figures of that run. A range gives the least and greatest of the mismatch
+The tables are written by `python3 doc/results.py channel build/signoff/channel/spec/values.csv`
+and `python3 doc/results.py core build/signoff/core/spec/values.csv` from the figures of
+that run. A range gives the least and greatest of the mismatch
 samples, and for comparator_offset the mean less and plus three sigma over 40
 samples. Empty cells are corners where the row is not judged. The idle rows are
 read from the start-up record, 34 periods after rst falls with no input. Every
