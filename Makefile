@@ -86,11 +86,16 @@ plots: deps
 test: deps
 	$(PYTHON) -m pytest -q tests
 
-# The configurations run side by side and print their tables in turn.
+# The configurations run side by side and print their tables in turn. The core's own runs take
+# two cores and the channel's all but one, so the whole-channel decks, the longest, keep a core each.
+CORE_JOBS := 2
+CHANNEL_JOBS := $(shell echo $$(( $$(nproc) > 3 ? $$(nproc) - 1 : 2 )))
+
 signoff: deps layout
 	@mkdir -p build/runs
 	@for config in $(CONFIGS); do name=$$(basename $$config .toml); \
-		(signoff run $$config > build/runs/$$name.log 2>&1; echo $$? > build/runs/$$name.rc) & \
+		jobs=$$([ $$name = core ] && echo $(CORE_JOBS) || echo $(CHANNEL_JOBS)); \
+		(signoff run -j $$jobs $$config > build/runs/$$name.log 2>&1; echo $$? > build/runs/$$name.rc) & \
 	done; wait
 	@status=0; for config in $(CONFIGS); do name=$$(basename $$config .toml); \
 		cat build/runs/$$name.log; [ "$$(cat build/runs/$$name.rc)" = 0 ] || status=1; \

@@ -1,6 +1,8 @@
 coeff: resonator core alone at the nominal code, one packet after rst, recursion identified from phase ends
 .include ../circuits/core.sp
+.include ../circuits/bias.sp
 .include core.inc
+.include bias.inc
 
 .param reset_end={clock_start+4*period}
 .param packet={clock_start+8*period+6u}

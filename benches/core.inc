@@ -1,5 +1,6 @@
-* Supplies, bias, phases and trim lines of the core alone. The deck gives reset_end and the
-* sources vin_source and th1_source to th15_source, and runs its transient with uic.
+* Supply, phases and trim lines of the core alone. The deck gives reset_end and the sources
+* vin_source and th1_source to th15_source, includes bias.inc or sources.inc for vcm and the
+* bias lines, and runs its transient with uic.
 
 * START
 .param vcm={vdd/2}
@@ -8,18 +9,8 @@
 .param clock_start={2*period}
 .param swap=0
 
-* SUPPLY AND BIAS
-* The bias block as the core sees it: the vcm follower fits 60 ohm in series with 6.6 mH
-* parallel to 15 kohm, and each OTA's bias line is a 0.5 uA sink with 120 Mohm across it.
+* SUPPLY
 Vdda vdda 0 pwl(0 0 {ramp} {vdd})
-Vvcm vcm_source 0 pwl(0 0 {ramp} {vcm})
-Rvcm vcm_source vcm_follower 60
-Lvcm vcm_follower vcm 6.6m
-Rvcm_high vcm_follower vcm 15k
-Iib1 ib1 0 pwl(0 0 {ramp} 0.5u)
-Rib1 ib1 0 120meg
-Iib2 ib2 0 pwl(0 0 {ramp} 0.5u)
-Rib2 ib2 0 120meg
 
 * PHASES
 * Edges and delays of the clocks block at tt, 1 kohm behind each. p1e and p2e close

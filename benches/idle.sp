@@ -1,6 +1,7 @@
 idle: resonator core alone at code 15 after rst, no input, drift of v1 and v2 a period
 .include ../circuits/core.sp
 .include core.inc
+.include sources.inc
 
 .param reset_end={clock_start+4*period}
 

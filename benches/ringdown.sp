@@ -1,6 +1,7 @@
 ringdown: resonator core alone, one packet after rst at code 15, fit over 10 ms
 .include ../circuits/core.sp
 .include core.inc
+.include sources.inc
 
 .param reset_end={clock_start+4*period}
 .param packet={clock_start+8*period+6u}

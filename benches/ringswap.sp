@@ -1,6 +1,7 @@
 ringswap: resonator core alone with p1 and p2 exchanged, one packet after rst at code 15
 .include ../circuits/core.sp
 .include core.inc
+.include sources.inc
 .param swap=1
 
 .param reset_end={clock_start+4*period}

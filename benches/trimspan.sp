@@ -1,6 +1,8 @@
 trimspan: resonator core alone, one identification ring and a packet at each of the 16 codes
 .include ../circuits/core.sp
+.include ../circuits/bias.sp
 .include core.inc
+.include bias.inc
 
 .param reset_end={clock_start+4*period}
 .param ring={clock_start+6*period+6u}

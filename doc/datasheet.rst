@@ -107,11 +107,13 @@ capacitor is a base of 22 units and a ladder of 15 strips, which sets the gain a
 Measured figures
 ----------------
 
-All figures are from the schematic with estimated wire and bottom-plate loads on
-every net, from the CI run of ``signoff run signoff/channel.toml`` on commit c72782f. The core is
-not drawn yet, so no figure is extracted and none is from the model. The README
-lists every row of the specification with its limit and its figure at each
-corner, and the rows not yet met stand in ``signoff/pending``.
+The core is drawn, and a figure marked extracted is from a bench that holds its
+extracted netlist, in the CI run named. The envelope, offset, decoder and pm
+benches hold no core, and a figure marked schematic is from the schematic CI run
+of c72782f, before the core was drawn. The whole-channel figures have not yet
+been repeated on the extracted core in a finished CI run. None is from the model. The README lists every row of the specification with
+its limit and its figure at each corner, and the rows not yet met stand in
+``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -120,44 +122,44 @@ corner, and the rows not yet met stand in ``signoff/pending``.
      - Figure
      - Conditions and bench
    * - Ring frequency, core alone
-     - 839.61 Hz (tt), 839.59 Hz (slow), 839.62 Hz (fast)
-     - code 15, 10 ms fit after one packet; ringdown
+     - 839.27 Hz (tt), 839.30 Hz (slow), 839.24 Hz (fast)
+     - code 15, 10 ms fit after one packet; ringdown and ring; extracted, CI 257f020
    * - Bandwidth from the decay, core alone
-     - 44.54 Hz (tt), 44.53 Hz (slow), 44.55 Hz (fast)
-     - code 15, 10 ms fit; ringdown
+     - 44.04 Hz (tt), 44.11 Hz (slow), 43.95 Hz (fast)
+     - code 15, 10 ms fit; ringdown; extracted, CI 257f020
    * - Ring frequency and bandwidth, whole channel
      - 839.58 to 839.63 Hz and 44.53 to 44.55 Hz
-     - code 8 on the pins, 2.5 ms fit, three corners; channel
+     - code 8 on the pins, 2.5 ms fit, three corners; channel; schematic
    * - Gain at 840 Hz
-     - 17.40 dB at code 0, 20.27 dB at code 8, 22.79 dB at code 15, steps at most 0.377 dB
-     - tt; trimspan (slow and fast within 0.01 dB)
+     - 17.36 dB at code 0, 20.23 dB at code 8, 22.74 dB at code 15, steps at most 0.377 dB
+     - tt; trimspan (slow and fast within 0.01 dB); extracted, CI 5a5e16c
    * - Supply current, vdda and vddd
      - 26.3 uA (tt), 25.4 uA (slow), 27.7 uA (fast)
-     - while ringing; channel
+     - while ringing; channel; schematic
    * - Capacitor ratios against the specification
      - +0.133%, +0.133%, +0.077% (aL, aC, aT)
-     - drawn unit counts; ratios
+     - drawn unit counts; ratios; extracted MIMs, CI 257f020
    * - Coefficients against their capacitor ratios
-     - +0.005%, -0.014%, +0.003%, +0.021% (ain, aL, aC, aT)
-     - slow, identified from v1 and v2; coeff
+     - -0.008%, -0.048%, -0.012%, +0.118% (ain, aL, aC, aT)
+     - slow, identified from v1 and v2; coeff; extracted, CI 5a5e16c
    * - Ring frequency over mismatch
-     - 839.06 Hz to 839.95 Hz
-     - tt, 8 samples; coeff
+     - 838.56 Hz to 840.30 Hz
+     - tt, 8 samples; coeff; extracted, CI 5a5e16c
    * - OTA phase margin and DC loop gain, worst loop
      - 71.2 deg (lowpass OTA, fast), at least 98.6 dB (integrators)
-     - worst of tt, slow, fast; pm
+     - worst of tt, slow, fast; pm; schematic (with the extracted loads, outside CI: 72.8 deg at fast, at least 97.3 dB)
    * - Comparator offset
      - 4.7 mV at three sigma
-     - tt, 40 mismatch samples; offset
+     - tt, 40 mismatch samples; offset; schematic
    * - Start-up from a 20 us supply ramp
      - 28 us (tt), 33 us (slow), 25 us (fast)
-     - every OTA output within 10 mV of its final value; startup
+     - every OTA output within 10 mV of its final value; startup; extracted, CI 257f020
    * - Envelope against the ideal rectifier and lowpass
      - -0.11% (tt), -0.06% (slow), -0.07% (fast)
-     - ring of 115 mV through 1 kohm, less the idle record; envelope
+     - ring of 115 mV through 1 kohm, less the idle record; envelope; schematic
    * - Settled lowpass offset, decisions pinned
      - -0.53 mV to -0.17 mV, at most 0.15 mV between set and clear
-     - v1 held 20 mV above and below vcm, three corners; envelope
+     - v1 held 20 mV above and below vcm, three corners; envelope; schematic
 
 The lowpass's summing-node and top-plate switches have their PMOS in a well on
 vcm, so they do not leak into the summing node at 85 C, and its input capacitor
@@ -189,7 +191,7 @@ Figures
 .. figure:: ring_tt.png
 
    Ring-down of the core alone after one packet at code 15, tt, schematic, from
-   the ringdown bench. The points are v1 against vcm at the end of each p1.
+   the ringdown bench before the core was drawn. The points are v1 against vcm at the end of each p1.
 
 .. figure:: loops_tt.png
 

@@ -54,8 +54,11 @@ Core deck with a modelled vcm
    the schematic, because the deck held the bias block, which has no layout.
    The deck models the bias block's outputs again (60 ohm in series with 6.6 mH
    parallel to 15 kohm on vcm, a 0.5 uA sink with 120 Mohm on each bias line).
-   With the step guide this costs 30% more time points and no more CPU a period
-   than the bias block (runs ``v6.idle.fast`` and ``v4.idle.tt``).
+   In CI this cost about a third more CPU a period than the bias block (the
+   ringdown deck at tt, 5.0 against 3.8 CPU-s, runs of CI on commits 257f020
+   and 5a5e16c), so only the decks that the core's own configuration runs,
+   ringdown and idle, model the bias block (``benches/sources.inc``), and coeff
+   and trimspan keep it (``benches/bias.inc``).
 
 Comparator and rectifier
 ------------------------

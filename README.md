@@ -31,23 +31,60 @@ Results
 -------
 
 The resonator core is drawn (Layout of the core, below), and every bench that
-holds it simulates its extracted netlist: ringdown, coeff, trimspan, ratios,
-channel, startup, testmode and tone, and the ring and idle benches of the core's
-own configuration. The other blocks are schematics with estimated wire and
-bottom-plate loads on every net, and the envelope, offset, decoder and pm benches
-hold no core. No figure is from the model. The run of each figure is the CI run
-of `signoff run signoff/channel.toml` and `signoff run signoff/core.toml` on a
-clean clone (`.ci/run` of commit CICOMMIT), unless the table says otherwise. Rows
-not met or not built stand in `signoff/pending` with their reasons; CI prints that
-list.
+holds it simulates its extracted netlist: ringdown, coeff, trimspan, channel,
+startup, testmode and tone, the ring and idle benches of the core's own
+configuration, and the ratios bench reads its MIMs. The other blocks are
+schematics with estimated wire and bottom-plate loads on every net, and the
+envelope, offset, decoder and pm benches hold no core. No figure is from the
+model. Rows not met or not built stand in `signoff/pending` with their reasons;
+CI prints that list.
 
-The tables are written by `python3 doc/results.py channel build/signoff/channel/spec/values.csv`
-and `python3 doc/results.py core build/signoff/core/spec/values.csv` from the figures of
-that run. A range gives the least and greatest of the mismatch
-samples, and for comparator_offset the mean less and plus three sigma over 40
-samples. Empty cells are corners where the row is not judged. The idle rows are
-read from the start-up record, 34 periods after rst falls with no input. Every
-pending row, with its best figure and the attempts made, is in `signoff/pending`.
+The core's configuration (`signoff/core.toml`) passed in the CI run of commit
+257f020 on a clean clone: `SIGNOFF PASS`, with DRC, LVS, the extraction, the
+planted layout fault and every row below. The table is written by
+`python3 doc/results.py core build/signoff/core/spec/values.csv` from that run.
+Magic's netlist holds no capacitance at all between v2 and s1, v1 and s2, or v1
+and the top plate of CT, so the three couplings read zero.
+
+| Row | Limit | Unit | tt | slow | fast | Status |
+|---|---|---|---|---|---|---|
+| core_ring_freq | 831.6 to 848.4 | Hz | 839.27 | 839.3 | 839.24 | met |
+| core_idle_v1_drift (own) | -50 to 50 | uV | -14.568 | -5.8246 | -20.885 | met |
+| core_idle_v2_drift (own) | -50 to 50 | uV | 25.326 | 22.705 | 37.177 | met |
+| coupling_v2_s1 (own) | ≤ 0.1 | fF | 0 | 0 | 0 | met |
+| coupling_v1_s2 (own) | ≤ 0.4 | fF | 0 | 0 | 0 | met |
+| coupling_v1_ct (own) | ≤ 25 | aF | 0 | 0 | 0 | met |
+
+That CI run's channel configuration had not finished when these notes were
+written. The channel rows that hold the core are given below from the benches of
+CI runs that had finished, on the same layout: commit 5a5e16c for coeff and
+trimspan, whose decks are as now, and 257f020 for ringdown and startup.
+Everything else in the second table is the schematic CI run of c72782f, from
+before the core was drawn, written by `python3 doc/results.py channel
+build/signoff/channel/spec/values.csv`.
+
+| Row | Limit | Unit | tt | slow | fast | Run, extracted core |
+|---|---|---|---|---|---|---|
+| ringdown_freq | 831.6 to 848.4 | Hz | 839.27 | 839.30 | 839.24 | CI 257f020 |
+| ringdown_bw | 36 to 54 | Hz | 44.04 | 44.11 | 43.95 | CI 257f020 |
+| ringdown_freq_mismatch | 831.6 to 848.4 | Hz | 838.56 to 840.30 (8 values) | | | CI 5a5e16c |
+| ratio_alpha_l, _c, _t | -0.2 to 0.2 | % | 0.133, 0.133, 0.077 | | | CI 257f020 |
+| coeff_alpha_in, _l, _c, _t | -0.2 to 0.2 | % | | -0.008, -0.048, -0.012, 0.118 | | CI 5a5e16c |
+| trim_low | ≤ 17.5 | dB | 17.363 | 17.362 | 17.363 | CI 5a5e16c |
+| trim_high | ≥ 22.5 | dB | 22.743 | 22.744 | 22.740 | CI 5a5e16c |
+| trim_step | ≤ 0.4 | dB | 0.3767 | 0.3769 | 0.3761 | CI 5a5e16c |
+| gain_nominal | 19 to 21 | dB | 20.229 | | | CI 5a5e16c |
+| startup | ≤ 500 | us | 28 | 33 | 25 | CI 257f020 |
+| startup_final (own) | ≤ 15 | mV | 1.38 | 1.09 | 1.81 | CI 257f020 |
+| idle_v1_drift (own) | -50 to 50 | uV | 5.6 | 5.7 | 24.5 | CI 257f020 |
+| idle_env_drift (own) | -150 to 150 | uV | -1.58 | -0.27 | -1.91 | CI 257f020 |
+| idle_v1_swing (own) | ≤ 5 | mV | 0.71 | 0.67 | 1.10 | CI 257f020 |
+
+The schematic table of c72782f follows. A range gives the least and greatest of
+the mismatch samples, and for comparator_offset the mean less and plus three
+sigma over 40 samples. Empty cells are corners where the row is not judged. The
+idle rows are read from the start-up record, 34 periods after rst falls with no
+input.
 
 | Row | Limit | Unit | tt | slow | fast | Status |
 |---|---|---|---|---|---|---|
@@ -102,6 +139,14 @@ pending row, with its best figure and the attempts made, is in `signoff/pending`
 | testmode_env (own) | -5 to 5 | % | 0.15176 | -0.08826 | 0.31818 | met |
 | testmode_tone (own) | -0.05 to 0.05 | dB | 0.021482 |  |  | met |
 
+The pm bench still loads each integrator's OTA with its estimates (20 fF on the
+summing node and 75 fF on the output of integrator 1, 10 fF and 15 fF on
+integrator 2). The extracted core puts about 1.5 pF and 1.7 pF there, and 0.25 pF
+and 0.34 pF on integrator 2. A copy of the bench with these loads, run outside CI
+(`signoff sim`, runs `pmx.tt`, `pmx.slow` and `pmx.fast`), gave the worst
+integrator 1 loop 78.1, 84.8 and 72.8 degrees and integrator 2 90.6, 98.6 and
+85.9 degrees at tt, slow and fast, with at least 97.3 dB of DC loop gain.
+
 Commands
 --------
 
@@ -149,38 +194,52 @@ ring's peak on the core alone (1.5 ms decks, runs `rdshort` and `rdstrict`) and
 inside the 0.02% allowed. The strict whole-channel deck took 5,080 points and
 50.8 CPU-s a period against 2,853 points and 35.3 CPU-s with the recipe.
 
-Ledger of the decks that CI runs, from ngspice's own counts (`rusage`) at tt, with
-eight to eleven runs sharing the 8 cores:
+Ledger of the decks that CI runs, from ngspice's own counts (`rusage`) at tt. The
+figures for the extracted core are from the CI runs of 5a5e16c (coeff at slow,
+trimspan) and 257f020 (ringdown, ring, idle, startup), in which the two
+configurations ran side by side, 11 to 16 ngspice runs on the 8 cores, so their
+CPU seconds are inflated by the sharing. The others are from the schematic, with
+eight to eleven runs sharing the machine.
 
 | Deck | What it holds | Runs in CI | Periods a run | Points a period | Iterations a period | CPU-s a period | CPU-min a run |
 |---|---|---|---|---|---|---|---|
-| ringdown | core alone | tt, slow, fast | 460 | 823 | 2,247 | 1.93 | 15 (17.6 at slow and fast) |
-| coeff | core alone | slow, 8 samples at tt | 74 | 823 | 2,243 | 1.67 | 2.1 |
-| trimspan | core alone | tt, slow, fast | 164 | 844 | 2,305 | 1.80 | 4.9 |
+| ringdown (channel), ring (core) | extracted core alone, bias by sources.inc | tt, slow, fast, in each configuration | 460 | 1,467 | 3,531 | 4.9 to 5.0 | 38 |
+| idle (core) | extracted core alone, bias by sources.inc | tt, slow, fast | 48 | 1,436 | 3,420 | 6.2 | 4.9 |
+| coeff | extracted core alone, bias block | slow, 8 samples at tt | 74 | 938 | 2,486 | 3.85 (slow) | 4.8 |
+| trimspan | extracted core alone, bias block | tt, slow, fast | 164 | 960 | 2,521 | 3.58 | 9.8 |
 | envelope | envelope path, four records | tt, slow, fast | 46 + 46 + 36 + 36 | 2,812 | 9,140 | 11.4 | 31.2 |
-| channel | whole channel | tt, slow, fast | 116 | 2,853 | 9,264 | 35.3 | 68 |
-| startup | whole channel | tt, slow, fast | 40 | 2,815 | 9,163 | 28.0 | 18.7 |
-| testmode | whole channel and an idle lowpass | tt, slow, fast | 32 | 2,816 | 9,187 | 29.1 | 15.5 |
-| tone | whole channel | tt | 28 | 2,806 | 9,162 | 29.5 | 13.8 |
+| channel | whole channel | tt, slow, fast | 116 | 2,853 | 9,264 | 35.3 (schematic) | 68 (schematic) |
+| startup | whole channel, extracted core | tt, slow, fast | 40 | 2,949 | 9,525 | 43.5 | 29.0 |
+| testmode | whole channel and an idle lowpass | tt, slow, fast | 32 | 2,816 | 9,187 | 29.1 (schematic) | 15.5 (schematic) |
+| tone | whole channel | tt | 28 | 2,806 | 9,162 | 29.5 (schematic) | 13.8 (schematic) |
 | decoder | shifters and trim decoder | tt, slow, fast | 3 ms at a 10 ns cap | | | | 1.5 |
 
 The pm bench is an AC analysis, the offset bench 40 short comparator runs and
-the ratios bench reads the netlist. These counts come from the
-tt runs of each deck made while the benches were built (ringdown
-`scratch.sim.ringdown`, channel `channel_tt`, envelope `env4.tt`, and the runs of
-each bench under `build/signoff/`), with eight to eleven ngspice runs sharing the machine. The
-ring-down of the core needs about 50 CPU-min over its three corners, where the
-whole channel's ring-down at a 10 ns cap needed about 4.7 CPU-h a corner.
+the ratios bench reads the netlist. The schematic counts come from the tt runs of
+each deck made while the benches were built (channel `channel_tt`, envelope
+`env4.tt`, and the runs of each bench under `build/signoff/`). With the extracted
+core a whole-channel period costs about half as much again per Newton iteration
+(startup, 43.5 against 28.0 CPU-s for about the same points and iterations),
+part of it the heavier sharing of that run. The bias block's model in
+`benches/sources.inc` costs about a third more a period than the block itself, so
+only the decks that the core's configuration runs use it.
 
-CI (`make check`) runs the Python tests, every bench of `signoff/channel.toml` at
-its corners and samples, and the planted fault. The clean clone of commit c72782f
-passed `.ci/run` in 4,945 s (82 minutes) on the 8-core machine, of which the spec
-check took 4,927 s, and its verdict is `SIGNOFF OPEN`, with 40 of 49 spec items
-passed and the nine rows of the model, the trim search, the logic and the flow
-open. This is inside the 120 minutes but above the 60 aimed at. The three channel
-runs set the length: each needs about 68 CPU-min, and signoff started them 13 to
-23 minutes into the check. Six ngspice runs at the lowest priority shared the
-machine for the first 60 minutes and three at normal priority for the last 20.
+CI (`make check`) runs the Python tests, builds and extracts the core (`make
+layout`), and runs `signoff/channel.toml` and `signoff/core.toml` side by side
+with every bench at its corners and samples and the planted faults. The clean
+clone of commit c72782f, before the core was drawn, passed `.ci/run` in 4,945 s
+(82 minutes). With the extracted core the total CPU of the benches is about 720
+CPU-min by the counts above, about 90 minutes on 8 cores at best, and the three
+whole-channel runs of the channel bench set the length. The clean clone of
+257f020 ran both configurations with all cores each, and its channel runs had
+not finished 60 minutes into the check. `make signoff` now gives the core's
+configuration two cores and the channel's all but one. That clone finished `.ci/run` in 6,610 s
+(110 minutes) with both configurations side by side on all cores: the core's
+`SIGNOFF PASS`, and in the channel's 40 of 49 spec items met, the nine of the
+model, trim search, logic and flow open, and `SIGNOFF FAIL` only because a kind
+models configuration cannot judge a fault by LVS. That fault (ct_miscount) now
+stands in `signoff/core.toml`. The head, with the split cores of `make signoff`,
+has not had a CI run of its own.
 
 Layout of the core
 ------------------
