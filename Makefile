@@ -50,7 +50,7 @@ swapped: deps layout
 		build/signoff/swapped.exchanged/spec/ringswap/tt/ringswap.txt > tests/cases/ring_phase_ends.txt
 
 # STEP RECIPE, v1 after the packet against the 10 ns cap over 40 periods
-RELATIVE := sed -e 's\#include \.\./\#include ../../\#' -e 's\#include \([a-z]*\.inc\)\#include ../../benches/\1\#'
+RELATIVE := sed -e 's\#include \.\./\#include ../../\#' -e 's\#include \([a-z0-9]*\.inc\)\#include ../../benches/\1\#'
 
 recipe: deps layout
 	mkdir -p build/recipe

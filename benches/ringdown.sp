@@ -7,22 +7,7 @@ ringdown: resonator core alone, one packet after rst at code 15, fit over 10 ms
 .param packet={clock_start+8*period+6u}
 
 * CODE 15
-Vth th_high 0 pwl(0 0 {ramp} {vdd})
-Vth1 th1_source th_high 0
-Vth2 th2_source th_high 0
-Vth3 th3_source th_high 0
-Vth4 th4_source th_high 0
-Vth5 th5_source th_high 0
-Vth6 th6_source th_high 0
-Vth7 th7_source th_high 0
-Vth8 th8_source th_high 0
-Vth9 th9_source th_high 0
-Vth10 th10_source th_high 0
-Vth11 th11_source th_high 0
-Vth12 th12_source th_high 0
-Vth13 th13_source th_high 0
-Vth14 th14_source th_high 0
-Vth15 th15_source th_high 0
+.include code15.inc
 
 * ONE PERIOD OF +1.2 V
 Vin vin_source 0 pwl(0 0 {ramp} {vcm} {packet} {vcm} {packet+5n} {vcm+1.2} {packet+period} {vcm+1.2} {packet+period+5n} {vcm})

@@ -2,30 +2,15 @@
 
 import math
 import os
-import re
 import sys
 from collections import defaultdict
 from pathlib import Path
 
-# cmim_core of the kit's capacitor models, per um^2 and per um of edge
-CAREA = 1.5e-15
-CPERIM = 40e-18
+from .netlist import NetlistError, number
+from .resonator import mim_farad
+
 MIM = "cap_cmim"
 TOLERANCE_F = 1e-18
-
-SUFFIX = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18}
-NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpfa])?[a-z]*$")
-
-
-class NetlistError(ValueError):
-    pass
-
-
-def number(text):
-    found = NUMBER.match(text.lower())
-    if not found:
-        raise NetlistError(f"not a number: {text}")
-    return float(found.group(1)) * SUFFIX.get(found.group(2), 1.0)
 
 
 def logical_lines(text):
@@ -71,12 +56,16 @@ def split_instance(words):
     return plain[:-1], plain[-1], {key.lower(): value for key, value in params.items()}
 
 
-def mim_size(words):
+def mim(words):
+    """Plates, multiplier, width and length in um of a MIM instance."""
     nodes, model, params = split_instance(words)
     if len(nodes) != 2 or "w" not in params or "l" not in params:
         raise NetlistError(f"a {MIM} without two plates, w and l: {' '.join(words)}")
-    m = number(params.get("m", "1"))
-    w, l = number(params["w"]) * 1e6, number(params["l"]) * 1e6
+    return nodes, number(params.get("m", "1")), number(params["w"]) * 1e6, number(params["l"]) * 1e6
+
+
+def mim_size(words):
+    nodes, m, w, l = mim(words)
     return nodes, m * w * l, m * 2 * (w + l)
 
 
@@ -91,8 +80,8 @@ def capacitances(text, cell):
                 raise NetlistError(f"unreadable capacitor: {line}")
             pairs[frozenset(words[1:3])] += number(words[3].split("=")[-1])
         elif kind == "x" and split_instance(words)[1] == MIM:
-            nodes, area, perimeter = mim_size(words)
-            pairs[frozenset(nodes)] += CAREA * area + CPERIM * perimeter
+            nodes, m, w, l = mim(words)
+            pairs[frozenset(nodes)] += m * mim_farad(w, l)
     return dict(pairs)
 
 

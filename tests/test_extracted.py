@@ -6,10 +6,10 @@ from pathlib import Path
 
 import pytest
 
-from faintband import extracted
+from faintband import extracted, resonator
 
 CASES = Path(__file__).parent / "cases"
-UNIT_F = extracted.CAREA * 3.3 * 3.3 + extracted.CPERIM * 4 * 3.3
+UNIT_F = resonator.mim_farad(3.3, 3.3)
 
 
 def units():
