@@ -102,4 +102,6 @@ target does; the note below the table gives the circuits of each.
 The pm, startup and envelope figures are from the circuits of commit c72782f,
 which mended the envelope path and loaded vcm with the lowpass's quiet vcml. The
 offset, decoder and coeff figures are from the circuits before that commit and were
-not run again; those benches do not hold the envelope block.
+not run again; those benches do not hold the envelope block. Their alpha_T is the
+damping identified from v1 and v2, as the coefficient bench then took it; it now
+takes alpha_T from the pole radius of its ring.

@@ -108,10 +108,11 @@ Measured figures
 ----------------
 
 The core is drawn, and a figure marked extracted is from a bench that holds its
-extracted netlist, in the CI run named. The envelope, offset, decoder and pm
-benches hold no core, and a figure marked schematic is from the schematic CI run
-of c72782f, before the core was drawn. The whole-channel figures have not yet
-been repeated on the extracted core in a finished CI run. None is from the model. The README lists every row of the specification with
+extracted netlist, in the run named (``signoff sim`` runs of the drawn core). The
+envelope, offset, decoder and pm benches hold no core, and a figure marked
+schematic is from the schematic CI run of c72782f, before the core was drawn. The
+whole-channel ring, gain and current figures have not yet been repeated on the
+drawn core outside CI. None is from the model. The README lists every row of the specification with
 its limit and its figure at each corner, and the rows not yet met stand in
 ``signoff/pending``.
 
@@ -122,29 +123,29 @@ its limit and its figure at each corner, and the rows not yet met stand in
      - Figure
      - Conditions and bench
    * - Ring frequency, core alone
-     - 839.27 Hz (tt), 839.30 Hz (slow), 839.24 Hz (fast)
-     - code 15, 10 ms fit after one packet; ringdown and ring; extracted, CI 257f020
+     - 839.40 Hz (tt), 839.42 Hz (slow), 839.38 Hz (fast)
+     - code 15, 10 ms fit after one packet; ringdown; extracted, runs n2.ringdown
    * - Bandwidth from the decay, core alone
-     - 44.04 Hz (tt), 44.11 Hz (slow), 43.95 Hz (fast)
-     - code 15, 10 ms fit; ringdown; extracted, CI 257f020
+     - 44.95 Hz (tt), 44.94 Hz (slow), 44.96 Hz (fast)
+     - code 15, 10 ms fit; ringdown; extracted, runs n2.ringdown
    * - Ring frequency and bandwidth, whole channel
      - 839.58 to 839.63 Hz and 44.53 to 44.55 Hz
      - code 8 on the pins, 2.5 ms fit, three corners; channel; schematic
    * - Gain at 840 Hz
-     - 17.36 dB at code 0, 20.23 dB at code 8, 22.74 dB at code 15, steps at most 0.377 dB
-     - tt; trimspan (slow and fast within 0.01 dB); extracted, CI 5a5e16c
+     - 17.31 dB at code 0, 20.19 dB at code 8, 22.71 dB at code 15, steps at most 0.377 dB
+     - tt; trimspan (slow and fast within 0.01 dB); extracted, runs n2.trimspan
    * - Supply current, vdda and vddd
      - 26.3 uA (tt), 25.4 uA (slow), 27.7 uA (fast)
      - while ringing; channel; schematic
    * - Capacitor ratios against the specification
      - +0.133%, +0.133%, +0.077% (aL, aC, aT)
-     - drawn unit counts; ratios; extracted MIMs, CI 257f020
+     - drawn unit counts; ratios; extracted MIMs, run n2.ratios
    * - Coefficients against their capacitor ratios
-     - -0.008%, -0.048%, -0.012%, +0.118% (ain, aL, aC, aT)
-     - slow, identified from v1 and v2; coeff; extracted, CI 5a5e16c
+     - +0.038%, -0.049%, -0.005%, +0.153% (ain, aL, aC, aT)
+     - slow, identified from v1 and v2, aT from the ring's decay; coeff; extracted, run n2.coeff.slow
    * - Ring frequency over mismatch
-     - 838.56 Hz to 840.30 Hz
-     - tt, 8 samples; coeff; extracted, CI 5a5e16c
+     - 838.59 Hz to 840.00 Hz
+     - tt, 8 samples; coeff; extracted, run n2.coeff.tt
    * - OTA phase margin and DC loop gain, worst loop
      - 71.2 deg (lowpass OTA, fast), at least 98.6 dB (integrators)
      - worst of tt, slow, fast; pm; schematic (with the extracted loads, outside CI: 72.8 deg at fast, at least 97.3 dB)
@@ -153,7 +154,7 @@ its limit and its figure at each corner, and the rows not yet met stand in
      - tt, 40 mismatch samples; offset; schematic
    * - Start-up from a 20 us supply ramp
      - 28 us (tt), 33 us (slow), 25 us (fast)
-     - every OTA output within 10 mV of its final value; startup; extracted, CI 257f020
+     - every OTA output within 10 mV of its final value; startup; extracted, runs n2.startup
    * - Envelope against the ideal rectifier and lowpass
      - -0.11% (tt), -0.06% (slow), -0.07% (fast)
      - ring of 115 mV through 1 kohm, less the idle record; envelope; schematic
@@ -173,11 +174,12 @@ Layout
 The resonator core is drawn (``layout/core.py``) and every bench that holds it
 simulates its extracted netlist: Magic's capacitance extraction with the parallel
 unit MIMs merged, within 1 aF of Magic's on every pair of nets. The other blocks
-are still schematics with estimated loads. The core measures 339 um by 209 um.
+are still schematics with estimated loads. The core measures 349 um by 262 um.
 Its capacitor array keeps the units of each integrator about one centre inside a
-ring of dummies, with the top plates on the summing-node side, and plate
-capacitors across CC, CL, CIN and CT restore the parasitic share that the units
-lose to their neighbours' summing node (doc/failures.rst).
+ring of dummies, with the top plates on the summing-node side. No input unit
+neighbours a feedback unit of its own integrator, and shields keep the bottom
+lines of CT and CL off every summing-node net, so the branch ratios are set by
+the cap_cmim units alone (doc/failures.rst).
 
 .. figure:: core_layout.png
 

@@ -289,3 +289,22 @@ Review of the revised bench plan
        which refuses a merged netlist more than 1 aF off Magic's on any net pair;
        the idle rows ``core_idle_v1_drift`` and ``core_idle_v2_drift`` of
        ``signoff/core.toml`` on the extracted core
+
+Review of the drawn core
+------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 15 25 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - E2
+     - Plate capacitors tuned to the extractor set the branch ratios, and hid
+       couplings into the summing nodes that narrowed the ring 1.7%.
+     - Response not set by ratios
+     - Input and feedback units kept apart, lines shielded, plates removed.
+     - ``coeff_alpha_t``, trim rows, ``trimspan_ring_bw``

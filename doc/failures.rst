@@ -252,6 +252,60 @@ Coefficients of the extracted core off their ratios
      by a tenth to a fifth of its share, 0.05% to 0.16%, which the ring-down
      rows at those corners include.
 
+Damping of the extracted core below its ratio
+   With the plate capacitors above, the coefficient bench identified alpha_T
+   within 0.12% of CT/CF1 at slow, but the core's ring decayed 1.7% slower than
+   that (44.12 Hz against the 44.89 Hz of the drawn counts), and code 0 gave
+   17.51 dB at fast once the gain was taken with the ring's own damping. The
+   fits had no own gain for integrator 2, so they took its effect as a late part
+   of alpha_L and a damping near the ratio. The coefficient bench now takes
+   alpha_T from the pole radius of its ring, and the trim-span gains come from a
+   recursion with integrator 2's own gain and the input's feed onto it, whose
+   bandwidth is held against the record's first free ring.
+
+   The cause was the coupling of driven bottom plates into their own
+   integrator's summing side. A plate switched between the other integrator's
+   output and vcm puts charge into the summing node at each edge, and that
+   output moves between the two edges, so the charge does not cancel. Runs of
+   the coefficient deck at slow with couplings removed from the merged netlist
+   (runs ``varA`` to ``varD``) and a charge analysis of the extracted
+   capacitances with ideal switches and OTAs, which matched each run within
+   0.1% of alpha_T, gave the terms:
+
+   * 133 aF from cc_bot to cl_top, -1.9%: XCC2 stood beside XCL3, and their
+     risers ran side by side.
+   * 1.0 fF from cl_bot to s2, -1.8%: CL's units sat among CF2's units, and
+     CL's bottom line crossed the bus of s2.
+   * 4.9 fF from cc_bot to s1, +1.1%: CC's units sat among CF1's units.
+   * 0.6 fF from CT's and CL's bottom plates into CC's and CIN's top plates,
+     +1.1%, which adds to CT.
+
+   The plate capacitors had been sized against the sum of these. Now each
+   integrator's input units never neighbour its feedback units. CC, CIN and CT
+   fill three centre columns of 27 rows, with a column of dummies either side
+   and CF1 beyond, and in integrator 2 every column stands between columns of
+   dummies, with CL in the centre one. The first bottom slot of every column
+   carries vssa, the Metal3 shield also runs under the bottom lines, and the top
+   nets of the centre columns and s2 reach their pins through buses above the
+   array, so that no bottom line of CT or CL crosses a bus of a summing-node
+   net. XCC2 moved beside XCC1, CT's two pins stand a column apart with a vssa
+   riser between, and the plate capacitors were removed. Each step was checked
+   by the charge analysis of a fresh extraction before a simulation. At slow the
+   coefficient deck then read ain +0.038%, aL -0.049%, aC -0.005% and alpha_T
+   from the ring +0.158% (run ``n1.coeff.slow``), where the charge analysis of
+   the same netlist gives +0.048%, so the integrators' own loss adds about
+   0.11%. The trim-span decks gave 17.31 dB to 22.71 dB in steps of at most
+   0.377 dB at tt, slow and fast, with the identified ring within 0.12% of the
+   free ring's bandwidth (runs ``n1.trimspan.tt``, ``.slow`` and ``.fast``).
+
+   Moving XCC2 away from XCL3 first put XCL3 beside the p2e inverter. Its output
+   coupled 0.2 fF into cl_top, against 0.07 fF from any other switch, and p2eb's
+   falling edge lands while cl_top is on s2 and its rising edge while cl_top
+   floats, so integrator 2 took a steady 0.4 mV a period. The core's idle drift
+   of v2 read -159 uV and -187 uV a period at tt and fast (runs ``n1.idle.tt``
+   and ``n1.idle.fast``). XCC2 and XCC1 now stand between that inverter and CL's
+   switches, and no top plate's terminal stands beside a local inverter.
+
 LVS refuses the estimated wire loads
    signoff's LVS refuses the kit's cparasitic instances as ideal elements, which
    cannot be drawn ("the schematic holds ideal elements"). The core's estimated

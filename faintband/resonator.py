@@ -1,7 +1,10 @@
 """The LDI resonator as the recursion that the model and every fit use.
 
     (1 + aT) v1[n] = v1[n-1] - aC v2[n-1] + ain u[n-1]
-    v2[n] = v2[n-1] + aL v1[n]
+    v2[n] = g2 v2[n-1] + aL v1[n] + aD v1[n-1] + ain2 u[n]
+
+The capacitors alone give g2 = 1 and aD = ain2 = 0. Couplings of the drawn core between the
+integrators' plates move the three.
 """
 
 import math
@@ -37,11 +40,18 @@ class Coefficients:
     a_l: float
     a_c: float
     a_t: float
+    g2: float = 1.0
+    a_d: float = 0.0
+    a_in2: float = 0.0
 
 
-def poles(a_l, a_c, a_t):
-    """Roots of (1 + aT) z^2 - (2 + aT - aC aL) z + 1."""
-    return np.roots([1 + a_t, -(2 + a_t - a_c * a_l), 1.0])
+def poles(a_l, a_c, a_t, g2=1.0, a_d=0.0):
+    """Roots of (1 + aT) z^2 - ((1 + aT) g2 + 1 - aC aL) z + g2 + aC aD."""
+    return np.roots([1 + a_t, -((1 + a_t) * g2 + 1 - a_c * a_l), g2 + a_c * a_d])
+
+
+def upper_pole(c):
+    return max(poles(c.a_l, c.a_c, c.a_t, c.g2, c.a_d), key=lambda z: z.imag)
 
 
 def ring(pole, clock_hz=CLOCK_HZ):
@@ -60,10 +70,13 @@ def ring_of(a_l, a_c, a_t, clock_hz=CLOCK_HZ):
 
 
 def response(frequency, c, clock_hz=CLOCK_HZ):
-    """v1 over u at one frequency: ain z^-1 (1 - z^-1) over the denominator of the recursion."""
+    """v1 over u at one frequency:
+
+        (ain (z - g2) - aC ain2 z) / ((1 + aT) z^2 - ((1 + aT) g2 + 1 - aC aL) z + g2 + aC aD)
+    """
     z = np.exp(2j * math.pi * np.asarray(frequency) / clock_hz)
-    numerator = c.a_in * (z - 1)
-    denominator = (1 + c.a_t) * z**2 - (2 + c.a_t - c.a_c * c.a_l) * z + 1
+    numerator = c.a_in * (z - c.g2) - c.a_c * c.a_in2 * z
+    denominator = (1 + c.a_t) * z**2 - ((1 + c.a_t) * c.g2 + 1 - c.a_c * c.a_l) * z + c.g2 + c.a_c * c.a_d
     return numerator / denominator
 
 
@@ -76,8 +89,9 @@ def simulate(c, u, v1=0.0, v2=0.0):
     out1, out2 = np.zeros(len(u)), np.zeros(len(u))
     previous_u = 0.0
     for n, sample in enumerate(u):
+        previous_v1 = v1
         v1 = (v1 - c.a_c * v2 + c.a_in * previous_u) / (1 + c.a_t)
-        v2 = v2 + c.a_l * v1
+        v2 = c.g2 * v2 + c.a_l * v1 + c.a_d * previous_v1 + c.a_in2 * sample
         out1[n], out2[n] = v1, v2
         previous_u = sample
     return out1, out2

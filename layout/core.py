@@ -336,7 +336,10 @@ def draw_ota(lib, pcell_dir):
 # SWITCH FIELD
 # COLUMN PLAN
 # Tgates as (name, left terminal, right terminal, en, enb), left to right. The tgate is symmetric, so
-# XLAk is drawn mirrored to put its strip terminal beside the one of XLBk.
+# XLAk is drawn mirrored to put its strip terminal beside the one of XLBk. Neighbouring terminals are
+# of nets that may couple, and no top plate's terminal stands beside a local inverter: cc_bot far
+# from cl_top and s2, and cl_top away from the p2e and p2d inverters, whose edges would leave charge
+# on it for integrator 2 each period.
 LEFT = [
     ('inv', 'rst'),
     ('tg', 'XRST1', 's1', 'v1', 'rst', 'rstb'),
@@ -356,12 +359,12 @@ RIGHT = [
     ('tg', 'XCC3', 'cc_top', 's1', 'p1e', 'p1eb'),
     ('tg', 'XCC4', 'cc_top', 'vcm', 'p2e', 'p2eb'),
     ('inv', 'p2e'),
-    ('tg', 'XCC2', 'cc_bot', 'vcm', 'p2d', 'p2db'),
+    ('tg', 'XCC2', 'vcm', 'cc_bot', 'p2d', 'p2db'),
+    ('tg', 'XCC1', 'cc_bot', 'v2', 'p1d', 'p1db'),
+    ('tg', 'XRST2', 'v2', 's2', 'rst', 'rstb'),
+    ('tg', 'XCL4', 's2', 'cl_top', 'p2e', 'p2eb'),
     ('tg', 'XCL3', 'cl_top', 'vcm', 'p1e', 'p1eb'),
-    ('tg', 'XCL4', 'cl_top', 's2', 'p2e', 'p2eb'),
     ('inv', 'p2d'),
-    ('tg', 'XRST2', 's2', 'v2', 'rst', 'rstb'),
-    ('tg', 'XCC1', 'v2', 'cc_bot', 'p1d', 'p1db'),
     ('inv', 'p1d'),
 ]
 LADDER = []
@@ -599,11 +602,12 @@ PAD = (0.2, 0.72)
 JOG_H = 0.3
 SHIELD_X = (-0.85, 1.75)
 SHIELD_GAP = 0.25
+# the shield runs on under the bottom lines, unbroken from row to row, so no bottom line sees a top line
+SHIELD_RIGHT = 4.15
 # a patch of Metal4 covers the Metal2 lines where the Metal3 shield opens for a tap
 COVER = (-0.85, -1.75, 0.94, -0.35)
-# In a column without a feedback capacitor the first bottom slot carries vssa instead, so that the
-# tap pads face the same kind of line in every column
-FEEDBACK = ('v1', 'v2')
+# The first bottom slot, which faces the tap pads, carries vssa in every column, so that no unit's
+# tap couples to a driven line and every unit of every branch keeps the same share of parasitic
 # A vssa strip on Metal5 between each row's taps and the plates below, with a tooth that covers
 # the bottom lines where the tap finger crosses them
 GUARD_ROW = (-2.25, -1.72)
@@ -611,10 +615,10 @@ GUARD_TOOTH = (1.81, -0.85)
 LINE = 0.2
 BUS = 0.3
 
-TOP_SLOTS = {'s1': -0.55, 'cc_top': -0.14, 'in_top': 0.27, 'ct_top': 0.68, 'vssa': 1.35,
+TOP_SLOTS = {'s1': -0.55, 'ct_top': -0.55, 'cc_top': -0.14, 'in_top': 0.27, 'vssa': 1.35,
              's2': -0.55, 'cl_top': -0.14}
-BOTTOM_SLOTS = {'v1': 2.115, 'cc_bot': 2.525, 'in_bot': 2.935, 'ct_bot': 3.345, 'strip': 3.755,
-                'v2': 2.115, 'cl_bot': 2.525}
+BOTTOM_SLOTS = {'vssa': 2.115, 'v1': 2.525, 'cc_bot': 2.525, 'in_bot': 2.935, 'ct_bot': 3.345, 'strip': 3.755,
+                'v2': 2.525, 'cl_bot': 2.525}
 # risers between two columns' Metal2 lines, as the range of centres in the unit frame
 RISER_ZONE = (1.76, 4.39)
 
@@ -656,36 +660,44 @@ def cut(cell, layer, x, y):
 
 
 # COMMON-CENTROID ASSIGNMENT
+# A driven bottom plate couples to the top plates of its neighbours. Into a unit of its own
+# integrator's input branches that charge adds to its branch, but into a summing node it leaves
+# again in the other phase and acts on the damping. Each integrator's input units therefore never
+# neighbour its feedback units: in integrator 1 a column of dummies stands between them, and in
+# integrator 2 every column stands between columns of dummies. Every unit then has neighbours of
+# its own kind, so each branch gets about the same share of coupling a unit.
+ROWS1 = range(-13, 14)
+ROWS2 = range(-3, 4)
+
 
 def integrator1_map():
-    """27 x 19 ratio units about (0, 0): CF1 424, CC 56, CT 3, CIN 22 and 8 inner dummies."""
-    cols, rows = range(-13, 14), range(-9, 10)
+    """21 x 27 ratio units about (0, 0): CC, CIN and CT in the three centre columns, a column of
+    dummies either side, and CF1 in the eight columns beyond each, with four dummies a side."""
     grid = {}
-    for j in (-4, 0, 4):
-        grid[(0, j)] = 'CT'
-    # centre columns: only CC, CIN and dummies, so that no CF1 unit neighbours a CT unit
-    centre = [(i, j) for i in (-1, 0, 1) for j in rows if (i, j) not in grid and (i, j) > (-i, -j)]
-    centre.sort(key=lambda p: (abs(p[1]), p[0]))
-    pattern = ['CC', 'CC', 'CIN'] * 7 + ['CC'] * 4 + ['D'] * 2
-    for p, net in zip(centre, pattern):
-        grid[p] = grid[(-p[0], -p[1])] = net
-    # outer columns: CF1 with CC, CIN and dummies sprinkled in symmetric pairs
-    outer = [(i, j) for i in cols for j in rows if i > 1]
-    sprinkle = ['CC', 'CIN', 'CC', 'CC', 'D', 'CC', 'CIN', 'CC', 'CC', 'CIN', 'CC', 'CC', 'D', 'CIN', 'CC', 'CC']
-    step = len(outer) / len(sprinkle)
-    chosen = {outer[int(step * (k + 0.5))]: net for k, net in enumerate(sprinkle)}
-    for p in outer:
-        net = chosen.get(p, 'CF1')
-        grid[p] = grid[(-p[0], -p[1])] = net
+    for j in ROWS1:
+        grid[(-2, j)] = grid[(2, j)] = 'D'
+        for i in range(3, 11):
+            grid[(i, j)] = grid[(-i, -j)] = 'CF1'
+    for i, j in ((3, 13), (3, -13), (10, 13), (10, -13)):
+        grid[(i, j)] = grid[(-i, -j)] = 'D'
+    # centre column: CT in the middle, CIN every fourth row out, CC elsewhere
+    for j in ROWS1:
+        grid[(0, j)] = 'CT' if abs(j) <= 1 else 'CIN' if abs(j) % 4 == 0 else 'CC'
+    # side columns, mirrored through the centre
+    for j in ROWS1:
+        net = 'CIN' if j in (-12, -9, -5, -2, 1, 4, 8, 11) else 'CC'
+        grid[(1, j)] = grid[(-1, -j)] = net
     return grid
 
 
 def integrator2_map():
-    """9 x 7 ratio units about (0, 0): CF2 53, CL 7 and 3 inner dummies (two mirrored triples)."""
-    grid = {(i, j): 'CF2' for i in range(-4, 5) for j in range(-3, 4)}
-    for p in [(2, 0), (-1, 1), (-1, -1), (0, 2), (0, -2), (3, -2), (-3, 2)]:
-        grid[p] = 'CL'
-    for p in [(-2, 0), (1, -1), (1, 1)]:
+    """Nine columns of seven ratio units about (0, 0), each between columns of dummies: CL in the
+    centre column and CF2 in the other eight, with three dummies."""
+    grid = {}
+    for j in ROWS2:
+        for i in range(-8, 9):
+            grid[(i, j)] = 'CL' if i == 0 else 'CF2' if i % 2 == 0 else 'D'
+    for p in ((4, 3), (-2, -3), (-2, 0)):
         grid[p] = 'D'
     return grid
 
@@ -715,6 +727,7 @@ class Array:
         self.bottom_vias = {}
         self.guard_span = {}
         self.top_bus = {}
+        self.top_lines = set()
 
     def column_x(self, i):
         return self.x_origin + (i - self.first_column) * PITCH_X
@@ -740,10 +753,14 @@ class Array:
         jog_right = max(line_x, tx) + 0.145
         jog_left = min(min(line_x, tx) - 0.145, jog_right - 0.5)
         rect(c, 'Metal3', jog_left, ty - JOG_H / 2, jog_right, ty + JOG_H / 2)
+        # the shield closes over the lines left of the jog, so a bottom line sees only the lines under it
+        if jog_left - 0.21 - (x + SHIELD_X[0]) >= 0.2:
+            rect(c, 'Metal3', x + SHIELD_X[0], ty - JOG_H / 2 - SHIELD_GAP, jog_left - 0.21, ty + JOG_H / 2 + SHIELD_GAP)
         self.top_vias.setdefault((i, top), []).append(snap(ty))
         # shield over the Metal2 lines, tied to the vssa line
         shield_top = next_y + TAP_Y - JOG_H / 2 - SHIELD_GAP if next_y else y + height + 0.3
         rect(c, 'Metal3', x + SHIELD_X[0], ty + JOG_H / 2 + SHIELD_GAP, x + SHIELD_X[1], shield_top)
+        rect(c, 'Metal3', x + SHIELD_X[1], ty - JOG_H / 2 - SHIELD_GAP, x + SHIELD_RIGHT, shield_top)
         self.top_vias.setdefault((i, 'vssa'), []).append(snap(y + height / 2))
         rect(c, 'Metal4', x + COVER[0], y + COVER[1], x + COVER[2], y + COVER[3])
         # the cover patch lands on the shield above the gap
@@ -769,11 +786,9 @@ class Array:
 
     def draw_lines(self, ends):
         """Metal2 top lines and Metal4 bottom lines, from their highest via down to ends(i, net)."""
-        # vssa in the feedback slot of columns without feedback units
+        # vssa in the first bottom slot of every column
         for i, (low, high) in self.guard_span.items():
-            if any((i, net) in self.bottom_vias for net in FEEDBACK):
-                continue
-            x = self.column_x(i) + BOTTOM_SLOTS['v1']
+            x = self.column_x(i) + BOTTOM_SLOTS['vssa']
             for y in (low, high):
                 cut(self.cell, 'Via4', x, y)
             rect(self.cell, 'Metal4', x - LINE / 2, low - 0.145, x + LINE / 2, high + 0.145)
@@ -788,7 +803,7 @@ class Array:
                 low = ends(i, net)
                 if low is not None:
                     bottom = low - 0.145
-                if net in self.top_bus:
+                if (i, net) in self.top_lines:
                     top = self.top_bus[net] + 0.145
                 rect(self.cell, layer, x - LINE / 2, snap(bottom), x + LINE / 2, snap(top))
                 self.lines.append((i, net, layer, x))
@@ -819,33 +834,36 @@ def draw_array(lib, pcell_dir):
             lib.add(strips[l])
 
     map1, map2 = integrator1_map(), integrator2_map()
-    check_counts(map1, {'CF1': 424, 'CC': 56, 'CT': 3, 'CIN': 22, 'D': 8})
-    check_counts(map2, {'CF2': 53, 'CL': 7, 'D': 3})
+    check_counts(map1, {'CF1': 424, 'CC': 56, 'CT': 3, 'CIN': 22, 'D': 62})
+    check_counts(map2, {'CF2': 53, 'CL': 7, 'D': 59})
 
     # INTEGRATOR 1
-    # rows from the bottom: dummy ring, strip row, 19 ratio rows, dummy ring
-    a1 = Array(cell, 0.85, -14, 14)
+    # rows from the bottom: dummy ring, strip row, 27 ratio rows, dummy ring
+    a1 = Array(cell, 0.85, -11, 11)
     row_y = [ROW0_Y, ROW0_Y + PITCH_Y]
     row_y.append(row_y[1] + STRIP_PITCH_Y)
-    for _ in range(19):
+    for _ in ROWS1:
         row_y.append(row_y[-1] + PITCH_Y)
     row_y = [snap(y) for y in row_y]
-    a1.top_bus = {'v1': snap(row_y[-1] + 5.4)}
-    for i in range(-14, 15):
+    a1.top_bus = {'v1': snap(row_y[-1] + 5.4), 'cc_top': snap(row_y[-1] + 6.8), 'in_top': snap(row_y[-1] + 7.5)}
+    a1.top_lines = {(i, 'v1') for i in range(-10, 11)} | {(i, net) for i in (-1, 0, 1) for net in ('cc_top', 'in_top')}
+    for i in range(-11, 12):
         for r, y in enumerate(row_y):
             next_y = row_y[r + 1] if r + 1 < len(row_y) else None
             if r == 1 and -7 <= i <= 7:
                 k = i + 8
                 a1.place(strips[STRIP_L[k - 1]], i, y, 'in_top', 'strip%d' % k, STRIP_L[k - 1], next_y)
                 continue
-            cap = (map1.get((i, r - 11)) if 2 <= r <= 20 else None) or 'D'
+            cap = (map1.get((i, r - 15)) if 2 <= r <= 28 else None) or 'D'
             top, bottom = CAPS[cap]
             a1.place(unit, i, y, top, bottom, UNIT, next_y)
 
     # INTEGRATOR 2
-    x_right1 = a1.column_x(14) + 3.9
-    a2 = Array(cell, snap(x_right1 + GAP + 0.6), -5, 5)
-    for i in range(-5, 6):
+    x_right1 = a1.column_x(11) + 3.9
+    a2 = Array(cell, snap(x_right1 + GAP + 0.6), -9, 9)
+    a2.top_bus = {'s2': snap(ROW0_Y + 8 * PITCH_Y + 5.4)}
+    a2.top_lines = {(i, 's2') for i in range(-8, 9)}
+    for i in range(-9, 10):
         for r in range(9):
             y = snap(ROW0_Y + r * PITCH_Y)
             next_y = snap(y + PITCH_Y) if r < 8 else None
@@ -854,13 +872,16 @@ def draw_array(lib, pcell_dir):
             a2.place(unit, i, y, top, bottom, UNIT, next_y)
 
     # PINS
-    # Integrator 1's pins end at ct_top, in the riser gap beside ct_top's own line in the centre
-    # column, so that its jog is short; the rest fill the gaps leftwards. Wherever a summing-node
-    # riser meets a driven one, a vssa riser without a stub stands between them.
+    # Integrator 1's pins end in the centre column's riser gap, ct_top's beside its own line and a
+    # vssa pin after it, and CT's bottom pin lies a column further on, so that the two risers of CT
+    # stand apart in the channel; the rest fill the gaps leftwards. Integrator 2's CL pins lie left of
+    # its centre column and the others right of it, so that no bus of s2 passes under CL's lines.
+    # Wherever a summing-node riser meets a driven one, a vssa riser without a stub stands between them.
     tops = {'s1', 'cc_top', 'in_top', 'ct_top', 's2', 'cl_top'}
-    order1 = (['vssa', 'v1', 'v1', 's1', 's1', 'in_top', 'in_bot'] + ['strip%d' % k for k in range(1, 16)]
-              + ['cc_top', 'cc_bot', 'ct_bot', 'ct_top'])
-    order2 = ['cl_bot', 'cl_top', 's2', 's2', 'v2', 'v2', 'vssa']
+    order1 = (['v1', 's1', 'in_top', 'in_bot'] + ['strip%d' % k for k in range(1, 16)]
+              + ['cc_top', 'cc_bot', 'ct_top', 'vssa', 'ct_bot'])
+    order2 = ['cl_bot', 'cl_top']
+    order3 = ['s2', 'v2', 'v2', 'vssa']
 
     def with_guards(order):
         out = [order[0]]
@@ -870,13 +891,17 @@ def draw_array(lib, pcell_dir):
             out.append(net)
         return out
 
-    order1, order2 = with_guards(order1), with_guards(order2)
-    points = riser_points([(a1, range(-14, 15))], 0, a1.top_x(0, 'ct_top') + 1.6)
-    risers = list(zip(order1, points[-len(order1):]))
+    order1, order2, order3 = with_guards(order1), with_guards(order2), with_guards(order3)
+    points = riser_points([(a1, range(-11, 12))], 0, a1.column_x(1) - 0.85)
+    risers = list(zip(order1[:-1], points[-len(order1) + 1:]))
+    # CT's bottom pin one column further on, away from its top pin
+    risers.append((order1[-1], riser_points([(a1, [1])], a1.column_x(1), a1.column_x(2) - 0.85)[-1]))
     shield_x = snap(x_right1 + GAP / 2)
     risers.append(('vssa', math.floor(shield_x) + 0.5))
-    points = riser_points([(a2, range(-5, 6))], a2.column_x(-3), a2.column_x(5))
-    risers += list(zip(order2, points))
+    points = riser_points([(a2, range(-9, 10))], a2.column_x(-9), a2.column_x(0) - 0.85)
+    risers += list(zip(order2, points[-len(order2):]))
+    points = riser_points([(a2, range(-9, 10))], a2.column_x(1), a2.column_x(9))
+    risers += list(zip(order3, points))
     pins = [(net, x) for net, x in risers if net != 'guard']
     guards = [x for net, x in risers if net == 'guard']
 
@@ -884,25 +909,32 @@ def draw_array(lib, pcell_dir):
     jog_nets = ['ct_top'] + ['strip%d' % k for k in range(1, 16)]
     jog_y = {net: snap(JOG_TOP - BUS_STEP * n) for n, net in enumerate(jog_nets)}
 
+    # Lines on a top bus end at their lowest via, but for one column that carries the net down. The
+    # centre columns' top nets go round by the top, so that CT's bottom line crosses no bus of theirs,
+    # and so does s2, so that CL's bottom line crosses none of it.
     def ends1(i, net):
         if net in jog_y:
             return jog_y[net]
-        if net == 'v1' and i > -2:
+        if (net == 'v1' and i > -2) or (net in ('cc_top', 'in_top') and i in (0, 1)):
             return None
         return bus_y('shield' if net == 'vssa' else net)
 
     def ends2(i, net):
+        if net == 's2' and i != 2:
+            return None
         return bus_y('shield' if net == 'vssa' else net)
 
     a1.draw_lines(ends1)
     a2.draw_lines(ends2)
 
-    # TOP BUS
-    xs = [x for i, net, layer, x in a1.lines if net == 'v1']
-    y = a1.top_bus['v1']
-    rect(cell, 'Metal3', min(xs) - 0.15, y - BUS / 2, max(xs) + 0.15, y + BUS / 2)
-    for x in xs:
-        cut(cell, 'Via3', x, y)
+    # TOP BUSES
+    for array in (a1, a2):
+        for bus, y in array.top_bus.items():
+            lines = [(x, layer) for i, net, layer, x in array.lines if net == bus and (i, net) in array.top_lines]
+            xs = [x for x, _ in lines]
+            rect(cell, 'Metal3', min(xs) - 0.15, y - BUS / 2, max(xs) + 0.15, y + BUS / 2)
+            for x, layer in lines:
+                cut(cell, 'Via2' if layer == 'Metal2' else 'Via3', x, y)
 
     # BOTTOM BUSES
     pin_x = {}
@@ -1083,47 +1115,6 @@ def channel(cell, below, above, y_bottom, x_left, x_right):
     return tracks, crossings
 
 
-# COMPENSATION CAPACITORS
-# In the array a bottom plate also couples to the summing node of its neighbours, and charge coupled
-# straight into s1 or s2 does not add to the branch, since it leaves again in the other phase. The
-# input branches therefore read 0.4% to 0.8% below the feedback capacitors, each by its own share.
-# A plate capacitor between each input branch's plates, Metal4 on the bottom net under Metal5 on the
-# top net, restores its share. Sides in um, from the extracted couplings of the core.
-COMPENSATION = [('cc_top', 'cc_bot', 8.4), ('cl_top', 'cl_bot', 3.85), ('in_top', 'in_bot', 5.8), ('ct_top', 'ct_bot', 1.0)]
-COMPENSATION_X = 188.0
-COMPENSATION_STEP = 11.0
-COMPENSATION_TOP = 16.0
-STUB_APART = 6.0
-
-
-def draw_compensation(cell, y_edge):
-    """The plate capacitors right of the switch field, with their stubs on whole microns at y_edge."""
-    pins = []
-    for index, (top, bottom, side) in enumerate(COMPENSATION):
-        x0 = COMPENSATION_X + index * COMPENSATION_STEP
-        y1 = COMPENSATION_TOP
-        y0 = y1 - side
-        rect(cell, 'Metal4', x0, y0, x0 + side, y1)
-        rect(cell, 'Metal5', x0 + 0.3, y0 + 0.3, x0 + side - 0.3, y1 - 0.3)
-
-        # bottom plate up to its stub
-        bottom_x = x0 + 1.0
-        rect(cell, 'Metal4', bottom_x - 0.2, y1 - 0.4, bottom_x + 0.2, y1 + 0.6)
-        square(cell, 'Via3', bottom_x, y1 + 0.35, VIA / 2)
-        rect(cell, 'Metal3', bottom_x - 0.1, y1 + 0.2, bottom_x + 0.1, y_edge)
-        pins.append((bottom, bottom_x))
-
-        # top plate out over the far side to its stub
-        top_x = max(math.ceil(x0 + side + 0.8), bottom_x + STUB_APART)
-        rect(cell, 'Metal5', x0 + side - 0.7, y1 - 1.0, top_x + 0.2, y1 - 0.6)
-        square(cell, 'Via4', top_x, y1 - 0.8, VIA / 2)
-        square(cell, 'Metal4', top_x, y1 - 0.8, STACK_PAD / 2)
-        square(cell, 'Via3', top_x, y1 - 0.8, VIA / 2)
-        rect(cell, 'Metal3', top_x - 0.1, y1 - 0.945, top_x + 0.1, y_edge)
-        pins.append((top, top_x))
-    return pins
-
-
 # CORE
 # The switch field lies under the channel and the OTAs and the array over it, OTA 2 mirrored so that
 # its output is at the right edge. Offsets are whole microns, which keeps every stub on its grid.
@@ -1154,7 +1145,6 @@ def draw_core(lib, pcell_dir):
 
     # CHANNEL AND BLOCKS
     below = [(net, SWITCH_X + x, switch_height) for net, x in switch_pins]
-    below += [(net, x, switch_height) for net, x in draw_compensation(top, switch_height)]
     above = ([(OTA1_NETS[net], x) for net, x in ota_pins] + [(net, ARRAY_X + x) for net, x in array_pins]
              + [(OTA2_NETS[net], ota2_x + ota_width - x) for net, x in ota_pins])
     channel_top = channel_height(switch_height)

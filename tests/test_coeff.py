@@ -148,3 +148,189 @@ def test_missing_or_garbled_fails(cut):
         v1 = np.full(len(u), 0.003)
     with pytest.raises(coeff.IdentifyError):
         coeff.identify(v1, v2, u)
+
+
+# WHOLE RECURSION
+# integrator 2's own gain and the input's feed onto it, of the size that couplings in a drawn core gave
+GAIN2 = 1.00026
+FEED = -1.7e-4
+# offset charge a trim code, per code step, into integrator 1 and 2
+CHARGES = (1e-6, -0.8e-6)
+
+
+def whole(c=None, g2=GAIN2, a_delayed=LATE, a_in2=FEED):
+    """The drawn recursion at code 8 with a_delayed of its alpha_L a period late."""
+    c = c or resonator.drawn()
+    return resonator.Coefficients(c.a_in, c.a_l - a_delayed, c.a_c, c.a_t, g2, a_delayed, a_in2)
+
+
+def coded_simulate(c, u, code, inputs, charges=(0.0, 0.0)):
+    """The whole recursion c with u taken in through inputs[code] and an offset charge in each
+    integrator that grows with the code: integrator 1 at the code of n-1, integrator 2 at that of n."""
+    v1, v2 = np.zeros(len(u)), np.zeros(len(u))
+    previous1 = previous2 = previous_u = 0.0
+    previous_code = code[0]
+    for n, (sample, now) in enumerate(zip(u, code)):
+        v1[n] = (previous1 - c.a_c * previous2 + inputs[previous_code] * previous_u + charges[0] * previous_code) / (1 + c.a_t)
+        v2[n] = c.g2 * previous2 + c.a_l * v1[n] + c.a_d * previous1 + c.a_in2 * sample + charges[1] * now
+        previous1, previous2, previous_u, previous_code = v1[n], v2[n], sample, now
+    return v1, v2
+
+
+def coded(c, charges=CHARGES, codes=range(16), noise=0.0, seed=3):
+    """A ring at code 0, then one packet a code, alternating in sign, each followed by eight
+    periods of ring, with constant offsets on both samples."""
+    u, code = np.zeros(32 + 8 * len(codes)), np.zeros(32 + 8 * len(codes), int)
+    u[3] = 1.2
+    for index, value in enumerate(codes):
+        code[28 + 8 * index:] = value
+        u[32 + 8 * index] = 1.2 * (-1) ** index
+    inputs = [resonator.drawn(value).a_in for value in range(16)]
+    v1, v2 = coded_simulate(resonator.Coefficients(1.0, c.a_l, c.a_c, c.a_t, c.g2, c.a_d, c.a_in2), u, code, inputs, charges)
+    generator = np.random.default_rng(seed)
+    return v1 + 0.003 + generator.normal(0, noise, len(u)), v2 - 0.002 + generator.normal(0, noise, len(u)), u, code
+
+
+def test_late_simulate_is_the_whole_recursion_with_its_late_part():
+    u = np.zeros(60)
+    u[2] = 1.2
+    for mine, model in zip(simulate(resonator.drawn(), u, LATE), resonator.simulate(whole(g2=1.0, a_in2=0.0), u)):
+        assert mine == pytest.approx(model, abs=1e-15)
+
+
+def test_coded_simulate_at_one_code_is_the_model():
+    c = whole()
+    u = np.zeros(60)
+    u[2] = 1.2
+    mine = coded_simulate(c, u, np.full(60, 8), [0.0] * 8 + [c.a_in])
+    for one, model in zip(mine, resonator.simulate(c, u)):
+        assert one == pytest.approx(model, abs=1e-15)
+
+
+def test_integrator_2_with_its_own_gain_is_found():
+    c = whole()
+    u = np.zeros(60)
+    u[2], u[30] = 1.2, -1.2
+    v1, v2 = resonator.simulate(c, u)
+    found = coeff.integrator2_gain(v1 + 0.003, v2 - 0.002, u)
+    assert found == pytest.approx((GAIN2, c.a_l, LATE, FEED), rel=1e-7)
+
+
+@pytest.mark.parametrize("g2", [1.0, GAIN2, 2 * GAIN2 - 1, 2 - GAIN2])
+def test_gain_of_integrator_2_is_found_either_way(g2):
+    v1, v2, u, code = coded(whole(g2=g2))
+    found, *_ = coeff.integrator2_gain(v1, v2, u, code)
+    assert found - 1 == pytest.approx(g2 - 1, abs=1e-9)
+
+
+def test_recursions_give_each_code_the_whole_recursion():
+    c = whole()
+    found = coeff.recursions(*coded(c))
+    assert len(found) == 16
+    for code, each in enumerate(found):
+        expected = resonator.Coefficients(resonator.drawn(code).a_in, c.a_l, c.a_c, c.a_t, c.g2, c.a_d, c.a_in2)
+        for name in ("a_in", "a_l", "a_c", "a_t", "g2", "a_d", "a_in2"):
+            assert getattr(each, name) == pytest.approx(getattr(expected, name), rel=1e-6, abs=1e-12), (code, name)
+
+
+def bandwidth(c):
+    return resonator.ring(resonator.upper_pole(c))[1]
+
+
+def test_single_constant_misses_offsets_that_move_with_the_code():
+    c = whole()
+    v1, v2, u, code = coded(c)
+    a_t, a_c, inputs = coeff.integrator1(v1, v2, [np.where(code == value, u, 0.0) for value in range(16)])
+    g2, a_l, a_d, a_in2 = coeff.integrator2_gain(v1, v2, u)
+    single = resonator.Coefficients(inputs[0], a_l, a_c, a_t, g2, a_d, a_in2)
+    assert abs(coeff.error_pct(bandwidth(single), bandwidth(c))) > 0.3
+    assert coeff.error_pct(bandwidth(coeff.recursions(v1, v2, u, code)[0]), bandwidth(c)) == pytest.approx(0, abs=1e-6)
+
+
+def test_feed_left_out_moves_the_gain_of_integrator_2():
+    v1, v2, u, code = coded(whole())
+    rows = np.column_stack([v2[:-1], v1[1:], v1[:-1], *((code[1:] == value).astype(float) for value in range(16))])
+    (g2, *_), *_ = np.linalg.lstsq(rows, v2[1:], rcond=None)
+    assert abs(g2 - GAIN2) > 1e-4
+
+
+def test_whole_recursion_resolves_the_gains_at_the_sample_noise():
+    # over 200 seeds sigma 0.0095 dB and at worst 0.029 dB at three sigma
+    c = whole()
+    true = [float(resonator.gain_db(840, resonator.Coefficients(resonator.drawn(code).a_in, c.a_l, c.a_c, c.a_t, c.g2, c.a_d, c.a_in2)))
+            for code in range(16)]
+    errors = np.array([[float(resonator.gain_db(840, each)) - expected for each, expected in
+                        zip(coeff.recursions(*coded(c, noise=SAMPLE_NOISE_V, seed=seed)), true)] for seed in range(200)])
+    assert np.max(np.abs(np.mean(errors, axis=0)) + 3 * np.std(errors, axis=0)) < 0.04
+
+
+# DAMPING THAT THE RING REALISES
+def ring(c, periods=60, noise=0.0, seed=0):
+    """v1 from two periods after a one-period packet of 1.2 V, as the coefficient bench takes it."""
+    u = np.zeros(periods + 3)
+    u[0] = 1.2
+    v1, _ = resonator.simulate(c, u)
+    return v1[3:] + 0.003 + np.random.default_rng(seed).normal(0, noise, periods)
+
+
+def realised(c):
+    return (1 + c.a_t) / (c.g2 + c.a_c * c.a_d) - 1
+
+
+def test_ring_of_the_drawn_recursion_realises_its_damping():
+    c = resonator.drawn()
+    assert coeff.ring_damping(ring(c)) == pytest.approx(c.a_t, rel=1e-8)
+
+
+def test_ring_realises_the_damping_of_the_whole_recursion():
+    c = whole()
+    assert coeff.ring_damping(ring(c)) == pytest.approx(realised(c), rel=1e-8)
+    assert coeff.error_pct(realised(c), c.a_t) == pytest.approx(-100 * (GAIN2 - 1 + c.a_c * LATE) / c.a_t, rel=0.01)
+
+
+@pytest.mark.parametrize("scale", [2, -1])
+def test_ring_damping_follows_the_gain_of_integrator_2(scale):
+    c = resonator.drawn()
+    step = coeff.ring_damping(ring(whole(g2=GAIN2, a_delayed=0.0))) - c.a_t
+    moved = coeff.ring_damping(ring(whole(g2=1 + scale * (GAIN2 - 1), a_delayed=0.0))) - c.a_t
+    assert step == pytest.approx(-(GAIN2 - 1) * (1 + c.a_t), rel=1e-3)
+    assert moved == pytest.approx(scale * step, rel=1e-3)
+
+
+@pytest.mark.parametrize("cut", ["short", "nan", "flat", "decay"])
+def test_ring_damping_of_missing_or_garbled_ring_fails(cut):
+    samples = ring(resonator.drawn())
+    if cut == "short":
+        samples = samples[:5]
+    elif cut == "nan":
+        samples[20] = np.nan
+    elif cut == "flat":
+        samples = np.full(60, 0.003)
+    else:
+        samples = 0.003 + 0.06 * 0.9 ** np.arange(60)
+    with pytest.raises(ValueError):
+        coeff.ring_damping(samples)
+
+
+@pytest.mark.parametrize("cut", ["short", "unequal", "nan", "code", "flat"])
+def test_whole_identification_of_missing_or_garbled_record_fails(cut):
+    v1, v2, u, code = coded(whole())
+    if cut == "short":
+        v1, v2, u, code = v1[:5], v2[:5], u[:5], code[:5]
+    elif cut == "unequal":
+        v2 = v2[:-3]
+    elif cut == "nan":
+        v2[40] = np.nan
+    elif cut == "code":
+        code = code[:-1]
+    else:
+        v2 = np.full(len(u), -0.002)
+    with pytest.raises(coeff.IdentifyError):
+        coeff.recursions(v1, v2, u, code)
+
+
+def test_whole_identification_without_a_packet_at_a_code_fails():
+    v1, v2, u, code = coded(whole())
+    u[np.nonzero(code == 5)[0]] = 0.0
+    with pytest.raises(coeff.IdentifyError):
+        coeff.recursions(v1, v2, u, code)

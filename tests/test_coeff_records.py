@@ -1,3 +1,5 @@
+import dataclasses
+import functools
 import os
 import subprocess
 import sys
@@ -5,8 +7,9 @@ import sys
 import numpy as np
 import pytest
 
-from faintband import coeff, coeffbench, netlist, records, resonator
-from test_coeff import simulate as late_simulate
+from faintband import coeff, coeffbench, netlist, post, records, resonator
+from test_coeff import CHARGES, FEED, GAIN2, coded_simulate
+from test_coeff import ring as free_ring
 
 NAMES = ("a_in", "a_l", "a_c", "a_t")
 OFFSETS = [(0.004, -0.003), (-0.003, 0.004)]
@@ -155,26 +158,43 @@ def nominal(carea=1.5e-15, a_in=1.0, a_l=1.0, a_t=1.0):
     return resonator.Coefficients(c.a_in * a_in, c.a_l * a_l, c.a_c, c.a_t * a_t)
 
 
-def coeff_columns(c=None, a_delayed=LATE, ring_periods=RING, packet=1.2):
+def whole(c, a_delayed=LATE, g2=1.0, a_in2=0.0):
+    """The recursion of c, whose a_l is the whole alpha_L, with a_delayed of it a period late."""
+    return resonator.Coefficients(c.a_in, c.a_l - a_delayed, c.a_c, c.a_t, g2, a_delayed, a_in2)
+
+
+def realised_pct(c, a_delayed=LATE, g2=1.0):
+    """The damping that the ring of the recursion realises, 1 + aT = (1 + aT) / (g2 + aC aD),
+    against the nominal capacitor ratio."""
+    return coeff.error_pct((1 + c.a_t) / (g2 + c.a_c * a_delayed) - 1, nominal().a_t)
+
+
+def coeff_columns(c=None, a_delayed=LATE, ring_periods=RING, packet=1.2, g2=1.0):
     u = np.zeros(PACKET + 1 + ring_periods)
     u[PACKET] = packet
-    v1, v2 = late_simulate(c or nominal(), u, a_delayed)
+    v1, v2 = resonator.simulate(whole(c or nominal(), a_delayed, g2), u)
     return bench_record(v1, v2, u)
 
 
-def trim_columns(order=range(16), a_delayed=LATE, inputs=None, skip=None):
-    """The trim-span schedule: a ring at code 0, then a packet of 1.2 V, alternating in sign, at
-    each code of order in turn, and a tail of ring."""
+def trim_samples(order=range(16), a_delayed=LATE, inputs=None, skip=None, g2=1.0, a_in2=0.0, charges=(0.0, 0.0), ring=RELEASE + 2):
+    """The trim-span schedule: a ring at code 0 after a packet at period ring, then a packet of
+    1.2 V, alternating in sign, at each code of order in turn, and a tail of ring.
+    Returns v1, v2, u and the codes."""
     periods = FIRST_CODE + 16 * STEP + TAIL
     codes, u = np.zeros(periods, int), np.zeros(periods)
-    u[RELEASE + 2] = 1.2
+    if ring is not None:
+        u[ring] = 1.2
     for index, code in enumerate(order):
         codes[FIRST_CODE + index * STEP:] = code
         if code != skip:
             u[FIRST_CODE + index * STEP + 4] = 1.2 * (-1) ** index
-    a_in = np.array(inputs if inputs is not None else [resonator.drawn(code).a_in for code in range(16)])
-    c = resonator.drawn()
-    v1, v2 = late_simulate(resonator.Coefficients(1.0, c.a_l, c.a_c, c.a_t), a_in[codes] * u, a_delayed)
+    a_in = inputs if inputs is not None else [resonator.drawn(code).a_in for code in range(16)]
+    v1, v2 = coded_simulate(whole(resonator.drawn(), a_delayed, g2, a_in2), u, codes, a_in, charges)
+    return v1, v2, u, codes
+
+
+def trim_columns(**schedule):
+    v1, v2, u, codes = trim_samples(**schedule)
     return bench_record(v1, v2, u, codes)
 
 
@@ -209,12 +229,24 @@ def expected_gains():
     return [float(resonator.gain_db(840, resonator.drawn(code))) for code in range(16)]
 
 
+def whole_gains(a_delayed=LATE, g2=1.0, a_in2=0.0):
+    return [float(resonator.gain_db(840, whole(resonator.drawn(code), a_delayed, g2, a_in2))) for code in range(16)]
+
+
+def bandwidth(c):
+    return resonator.ring(resonator.upper_pole(c))[1]
+
+
 # COEFFICIENT BENCH
+IDENTIFIED = [f"alpha_{name}_err_pct" for name in ("in", "l", "c")]
+
+
 def test_coefficients_known_answer(tmp_path):
     found = printed("coeff", coeff_folder(tmp_path, coeff_columns()))
-    errors = {f"alpha_{name}_err_pct" for name in ("in", "l", "c", "t")}
-    assert set(found) == errors | {"alpha_l_late_pct", "freq_hz"}
-    assert all(abs(found[name]) < 1e-4 for name in errors), found
+    assert set(found) == {*IDENTIFIED, "alpha_t_err_pct", "alpha_l_late_pct", "freq_hz"}
+    assert all(abs(found[name]) < 1e-4 for name in IDENTIFIED), found
+    assert found["alpha_t_err_pct"] == pytest.approx(realised_pct(nominal()), abs=1e-4)
+    assert found["alpha_t_err_pct"] == pytest.approx(-0.82, abs=0.01)
     assert found["alpha_l_late_pct"] == pytest.approx(100 * LATE / nominal().a_l, rel=1e-4)
     assert found["freq_hz"] == pytest.approx(ring_of_record(nominal(), LATE), abs=1e-3)
 
@@ -222,14 +254,59 @@ def test_coefficients_known_answer(tmp_path):
 def test_coefficients_without_late_part(tmp_path):
     found = printed("coeff", coeff_folder(tmp_path, coeff_columns(a_delayed=0.0)))
     assert abs(found["alpha_l_late_pct"]) < 1e-4
+    assert abs(found["alpha_t_err_pct"]) < 1e-4
     assert found["freq_hz"] == pytest.approx(resonator.ring_of(nominal().a_l, nominal().a_c, nominal().a_t)[0], abs=1e-3)
 
 
 @pytest.mark.parametrize("name, shift", [("in", (1.002, 1, 1)), ("l", (1, 0.998, 1)), ("t", (1, 1, 1.002)), ("t", (1, 1, 0.998))])
 def test_coefficients_see_a_fifth_of_a_percent_either_way(tmp_path, name, shift):
-    found = printed("coeff", coeff_folder(tmp_path, coeff_columns(nominal(1.5e-15, *shift))))
-    assert found[f"alpha_{name}_err_pct"] == pytest.approx(100 * (np.prod(shift) - 1), abs=2e-4)
-    assert sum(abs(value) for key, value in found.items() if key.endswith("_err_pct")) == pytest.approx(0.2, abs=4e-4)
+    moved = nominal(1.5e-15, *shift)
+    found = printed("coeff", coeff_folder(tmp_path, coeff_columns(moved)))
+    expected = dict(zip(IDENTIFIED, (100 * (shift[0] - 1), 100 * (shift[1] - 1), 0.0))) | {"alpha_t_err_pct": realised_pct(moved)}
+    for key, value in expected.items():
+        assert found[key] == pytest.approx(value, abs=2e-4), key
+    assert sum(abs(found[key]) for key in IDENTIFIED) == pytest.approx(0.2 if name != "t" else 0.0, abs=4e-4)
+    assert found["alpha_t_err_pct"] - realised_pct(nominal()) == pytest.approx(100 * (shift[2] - 1) if name == "t" else 0.0, abs=0.002)
+
+
+def test_coefficients_damping_is_what_the_ring_realises(tmp_path):
+    found = printed("coeff", coeff_folder(tmp_path, coeff_columns(g2=GAIN2)))
+    c = nominal()
+    assert found["alpha_t_err_pct"] == pytest.approx(realised_pct(c, LATE, GAIN2), abs=1e-4)
+    assert found["alpha_t_err_pct"] == pytest.approx(-100 * (GAIN2 - 1 + c.a_c * LATE) / c.a_t, rel=0.01)
+
+
+@pytest.mark.parametrize("scale", [2, -1])
+def test_coefficients_damping_follows_the_gain_of_integrator_2(tmp_path, scale):
+    figures = {}
+    for rise in (0.0, GAIN2 - 1, scale * (GAIN2 - 1)):
+        folder = tmp_path / str(rise)
+        folder.mkdir()
+        figures[rise] = coeffbench.coefficients(coeff_folder(folder, coeff_columns(g2=1 + rise)))["alpha_t_err_pct"]
+    step = figures[GAIN2 - 1] - figures[0.0]
+    assert step == pytest.approx(-100 * (GAIN2 - 1) / nominal().a_t, rel=0.01)
+    assert figures[scale * (GAIN2 - 1)] - figures[0.0] == pytest.approx(scale * step, rel=0.01)
+
+
+def test_coefficients_ring_window_is_the_posts(tmp_path):
+    coeff_folder(tmp_path, coeff_columns())
+    record = records.read(tmp_path / "coeff.txt", list(post.CORE.values()))
+    end1, _, s = post.phase_samples(record, post.CORE, ["v1"], ["v2", "vin"])
+    start = post.released(record, end1)
+    window = post.ring_window(end1, record, coeffbench.RING_PERIODS)
+    assert start + coeffbench.ring_start(s["vin"][start:]) == window.start == PACKET + 3
+
+
+# With one sample a period the ring's damping is noisier than that of the two integrators'
+# fits: at the bench's sample noise sigma is 0.10% and |mean| + 3 sigma 0.31%, over 400 seeds.
+@pytest.mark.parametrize("noise, limit", [
+    pytest.param(SAMPLE_NOISE_V, 0.2, marks=pytest.mark.xfail(
+        strict=True, reason="60 periods of ring at code 8 resolve the realised alpha_T to 0.31% at three sigma at 2 uV (sigma 0.10%)")),
+    (0.3e-6, 0.05)])
+def test_ring_damping_resolution(noise, limit):
+    c = resonator.drawn()
+    errors = [coeff.error_pct(coeff.ring_damping(free_ring(c, coeffbench.RING_PERIODS, noise, seed)), c.a_t) for seed in range(400)]
+    assert abs(np.mean(errors)) + 3 * np.std(errors) < limit
 
 
 def test_coefficients_read_the_capacitor_corner(tmp_path):
@@ -249,7 +326,9 @@ def test_coefficients_with_v1_and_v2_swapped_fail(tmp_path):
     columns = coeff_columns()
     columns["v(v1)"], columns["v(v2)"] = columns["v(v2)"], columns["v(v1)"]
     found = coeffbench.coefficients(coeff_folder(tmp_path, columns))
-    assert all(abs(value) > 50 for key, value in found.items() if key.endswith("_err_pct")), found
+    assert all(abs(found[name]) > 50 for name in IDENTIFIED), found
+    # both integrators ring with the same poles
+    assert found["alpha_t_err_pct"] == pytest.approx(realised_pct(nominal()), abs=1e-4)
 
 
 def test_coefficients_with_the_input_inverted_fail(tmp_path):
@@ -261,14 +340,17 @@ def test_coefficients_with_the_input_inverted_fail(tmp_path):
 
 def test_negative_packet_gives_the_same(tmp_path):
     found = coeffbench.coefficients(coeff_folder(tmp_path, coeff_columns(packet=-1.2)))
-    assert all(abs(value) < 1e-4 for key, value in found.items() if key.endswith("_err_pct")), found
+    assert all(abs(found[name]) < 1e-4 for name in IDENTIFIED), found
+    assert found["alpha_t_err_pct"] == pytest.approx(realised_pct(nominal()), abs=1e-4)
 
 
 def test_coefficients_with_the_phases_swapped_fail(tmp_path):
     columns = coeff_columns()
     columns["v(p1e)"], columns["v(p2e)"] = columns["v(p2e)"], columns["v(p1e)"]
     found = coeffbench.coefficients(coeff_folder(tmp_path, columns))
-    assert abs(found["alpha_in_err_pct"]) > 50 and abs(found["alpha_t_err_pct"]) > 50, found
+    assert abs(found["alpha_in_err_pct"]) > 50, found
+    # v1 held from the end of p2 still rings with the record's poles
+    assert found["alpha_t_err_pct"] == pytest.approx(realised_pct(nominal()), abs=1e-3)
 
 
 @pytest.mark.parametrize("how", ["short row", "unreadable word"])
@@ -292,9 +374,18 @@ def test_coefficients_missing_files_fail(tmp_path):
         coeffbench.coefficients(coeff_folder(tmp_path, coeff_columns(), cells=False))
 
 
-def test_coefficients_short_ring_fails(tmp_path):
+@pytest.mark.parametrize("periods", [40, 61])
+def test_coefficients_short_ring_fails(tmp_path, periods):
     with pytest.raises(records.RecordError, match="ring"):
-        coeffbench.coefficients(coeff_folder(tmp_path, coeff_columns(ring_periods=40)))
+        coeffbench.coefficients(coeff_folder(tmp_path, coeff_columns(ring_periods=periods)))
+
+
+def test_coefficients_ring_that_does_not_ring_fails(tmp_path):
+    columns = coeff_columns()
+    after = columns["time"] > (PACKET + 3) * PERIOD
+    columns["v(v1)"][after] = columns["v(vcm)"][after] + 0.06 * np.exp(-columns["time"][after] / (5 * PERIOD))
+    with pytest.raises(ValueError, match="does not ring"):
+        coeffbench.coefficients(coeff_folder(tmp_path, columns))
 
 
 def test_coefficients_without_release_fail(tmp_path):
@@ -313,6 +404,8 @@ def test_coefficients_without_packet_fail(tmp_path):
 def test_trimspan_known_answer(tmp_path):
     write(tmp_path / "trim.txt", trim_columns(a_delayed=0.0))
     found = printed("trimspan", tmp_path)
+    assert set(found) == {"gain_lo_db", "gain_hi_db", "step_db", "gain_nom_db", "ring_bw_err_pct"}
+    assert abs(found["ring_bw_err_pct"]) < 1e-4
     gains = expected_gains()
     assert found["gain_lo_db"] == pytest.approx(gains[0], abs=1e-4)
     assert found["gain_hi_db"] == pytest.approx(gains[-1], abs=1e-4)
@@ -340,6 +433,138 @@ def test_trimspan_reads_codes_not_their_order(tmp_path):
     found = coeffbench.trimspan(tmp_path)
     assert found["gain_lo_db"] == pytest.approx(gain_of_record(resonator.drawn(0), LATE), abs=1e-4)
     assert found["gain_hi_db"] == pytest.approx(gain_of_record(resonator.drawn(15), LATE), abs=1e-4)
+    assert abs(found["ring_bw_err_pct"]) < 1e-4
+
+
+def test_trimspan_whole_recursion_known_answer(tmp_path):
+    write(tmp_path / "trim.txt", trim_columns(g2=GAIN2, a_in2=FEED, charges=CHARGES))
+    found = printed("trimspan", tmp_path)
+    gains = whole_gains(LATE, GAIN2, FEED)
+    assert found["gain_lo_db"] == pytest.approx(gains[0], abs=1e-4)
+    assert found["gain_nom_db"] == pytest.approx(gains[resonator.NOMINAL_CODE], abs=1e-4)
+    assert found["gain_hi_db"] == pytest.approx(gains[-1], abs=1e-4)
+    assert found["step_db"] == pytest.approx(max(np.abs(np.diff(gains))), abs=1e-4)
+    assert abs(found["ring_bw_err_pct"]) < 1e-3
+    assert found["gain_lo_db"] - gain_of_record(resonator.drawn(0), LATE) == pytest.approx(0.33, abs=0.02)
+
+
+def plain_gains(v1, v2, u, codes):
+    """The gains of the recursion with integrator 2 of unit gain and one constant in each fit."""
+    a_t, a_c, inputs = coeff.integrator1(v1, v2, [np.where(codes == code, u, 0.0) for code in range(16)])
+    a_l, a_delayed = coeff.integrator2(v1, v2)
+    plain = [coeff.equivalent(resonator.Coefficients(a_in, a_l + a_delayed, a_c, a_t), a_delayed) for a_in in inputs]
+    return [float(resonator.gain_db(840, c)) for c in plain]
+
+
+def test_plain_identification_misses_the_gain_of_integrator_2(tmp_path):
+    samples = trim_samples(g2=GAIN2, a_in2=FEED, charges=CHARGES)
+    write(tmp_path / "trim.txt", bench_record(*samples))
+    found = coeffbench.trimspan(tmp_path)
+    true = whole_gains(LATE, GAIN2, FEED)
+    new = [found["gain_lo_db"], found["gain_nom_db"], found["gain_hi_db"]]
+    plain = np.array(plain_gains(*samples))[[0, resonator.NOMINAL_CODE, 15]]
+    assert max(np.abs(np.subtract(new, np.array(true)[[0, resonator.NOMINAL_CODE, 15]]))) < 1e-4
+    assert min(np.abs(plain - np.array(true)[[0, resonator.NOMINAL_CODE, 15]])) > 0.1
+    assert plain_gains(*trim_samples()) == pytest.approx(whole_gains(), abs=1e-6)
+
+
+@pytest.mark.parametrize("scale", [1, 2, -1])
+def test_ring_bandwidth_sees_integrator_2_forced_to_unit_gain(scale):
+    g2 = 1 + scale * (GAIN2 - 1)
+    v1, v2, u, codes = trim_samples(g2=g2, a_in2=FEED, charges=CHARGES)
+    found = coeff.recursions(v1 + 0.004, v2 - 0.003, u, codes)[0]
+    ring = v1[coeffbench.first_ring(u, codes)] + 0.004
+    true = whole(resonator.drawn(0), LATE, g2, FEED)
+    expected = coeff.error_pct(bandwidth(dataclasses.replace(true, g2=1.0)), bandwidth(true))
+    assert coeffbench.ring_bw_err_pct(found, ring) == pytest.approx(0, abs=1e-3)
+    assert coeffbench.ring_bw_err_pct(dataclasses.replace(found, g2=1.0), ring) == pytest.approx(expected, abs=1e-3)
+    assert expected == pytest.approx(scale * 100 * (GAIN2 - 1) / true.a_t, rel=0.1)
+    assert abs(expected) > 3
+
+
+@pytest.mark.parametrize("order, stop", [(range(16), FIRST_CODE + 4), (range(15, -1, -1), FIRST_CODE)])
+def test_first_ring_ends_before_the_first_packet_or_code_change(order, stop):
+    _, _, u, codes = trim_samples(order=order)
+    assert coeffbench.first_ring(u, codes) == slice(RELEASE + 5, stop)
+
+
+def test_first_ring_starts_where_the_post_s_window_does(tmp_path):
+    write(tmp_path / "trim.txt", trim_columns())
+    record = records.read(tmp_path / "trim.txt", list(post.CORE.values()))
+    end1, _, s = post.phase_samples(record, post.CORE, ["v1"], ["v2", "vin"])
+    start = post.released(record, end1)
+    window = post.ring_window(end1, record, coeffbench.FIRST_RING_PERIODS)
+    assert start + coeffbench.ring_start(s["vin"][start:]) == window.start == RELEASE + 5
+
+
+@pytest.mark.parametrize("ring", [None, FIRST_CODE - 10])
+def test_trimspan_without_a_free_ring_fails(tmp_path, ring):
+    write(tmp_path / "trim.txt", trim_columns(ring=ring))
+    with pytest.raises(records.RecordError, match="free ring"):
+        coeffbench.trimspan(tmp_path)
+
+
+def test_first_ring_without_a_later_packet_or_code_change_fails():
+    u, codes = np.zeros(60), np.zeros(60, int)
+    u[4] = 1.2
+    with pytest.raises(records.RecordError, match="no trim packet or code change"):
+        coeffbench.first_ring(u, codes)
+
+
+def test_trimspan_truncated_record_fails(tmp_path):
+    write(tmp_path / "trim.txt", trim_columns())
+    lines = (tmp_path / "trim.txt").read_text().split("\n")
+    (tmp_path / "trim.txt").write_text("\n".join(lines[:len(lines) // 2]))
+    with pytest.raises(records.RecordError):
+        coeffbench.trimspan(tmp_path)
+
+
+def test_trimspan_with_a_nan_fails(tmp_path):
+    write(tmp_path / "trim.txt", trim_columns())
+    lines = (tmp_path / "trim.txt").read_text().split("\n")
+    words = lines[len(lines) // 3].split()
+    words[5] = "nan"
+    lines[len(lines) // 3] = " ".join(words)
+    (tmp_path / "trim.txt").write_text("\n".join(lines))
+    assert run("trimspan", tmp_path).returncode != 0
+    with pytest.raises(records.RecordError):
+        coeffbench.trimspan(tmp_path)
+
+
+# The deck's ring packet comes 28 periods before its first trim packet, which leaves 25 periods
+# of free ring, half a cycle. At the bench's sample noise the fit of so short a ring gives,
+# over 400 seeds, a bandwidth error of mean -0.08% and sigma 2.0%, so |mean| + 3 sigma is 6%.
+DECK_FIRST_RING = 25
+
+
+@functools.cache
+def first_ring_errors(noise):
+    c = resonator.drawn(0)
+    return np.array([coeffbench.ring_bw_err_pct(c, free_ring(c, DECK_FIRST_RING, noise, seed)) for seed in range(400)])
+
+
+def test_first_ring_resolution():
+    errors = first_ring_errors(SAMPLE_NOISE_V)
+    assert abs(np.mean(errors)) < 0.1
+    assert np.std(errors) == pytest.approx(2.0, abs=0.1)
+
+
+# The row trimspan_ring_bw holds the bandwidth to 0.5%. 0.1 uV is 2.5 times the largest residual of
+# the free ring's fit in the bench's records (0.039 uV, fast), where 25 periods resolve it to 0.30%
+# at three sigma.
+FIRST_RING_NOISE_V = 0.1e-6
+RING_BW_LIMIT_PCT = 0.5
+
+
+def test_first_ring_resolves_the_row():
+    errors = first_ring_errors(FIRST_RING_NOISE_V)
+    assert abs(np.mean(errors)) + 3 * np.std(errors) < RING_BW_LIMIT_PCT
+
+
+@pytest.mark.xfail(strict=True, reason="25 periods of free ring resolve the bandwidth to 6.0% at three sigma at 2 uV (sigma 2.0%)")
+def test_first_ring_resolves_the_row_at_the_sample_noise():
+    errors = first_ring_errors(SAMPLE_NOISE_V)
+    assert abs(np.mean(errors)) + 3 * np.std(errors) < RING_BW_LIMIT_PCT
 
 
 @pytest.mark.parametrize("code, scale", [(9, 1.04), (9, 0.96)])

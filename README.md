@@ -39,46 +39,48 @@ envelope, offset, decoder and pm benches hold no core. No figure is from the
 model. Rows not met or not built stand in `signoff/pending` with their reasons;
 CI prints that list.
 
-The core's configuration (`signoff/core.toml`) passed in the CI run of commit
-257f020 on a clean clone: `SIGNOFF PASS`, with DRC, LVS, the extraction, the
-planted layout fault and every row below. The table is written by
-`python3 doc/results.py core build/signoff/core/spec/values.csv` from that run.
-Magic's netlist holds no capacitance at all between v2 and s1, v1 and s2, or v1
-and the top plate of CT, so the three couplings read zero.
-
-| Row | Limit | Unit | tt | slow | fast | Status |
-|---|---|---|---|---|---|---|
-| core_ring_freq | 831.6 to 848.4 | Hz | 839.27 | 839.3 | 839.24 | met |
-| core_idle_v1_drift (own) | -50 to 50 | uV | -14.568 | -5.8246 | -20.885 | met |
-| core_idle_v2_drift (own) | -50 to 50 | uV | 25.326 | 22.705 | 37.177 | met |
-| coupling_v2_s1 (own) | ≤ 0.1 | fF | 0 | 0 | 0 | met |
-| coupling_v1_s2 (own) | ≤ 0.4 | fF | 0 | 0 | 0 | met |
-| coupling_v1_ct (own) | ≤ 25 | aF | 0 | 0 | 0 | met |
-
-That CI run's channel configuration had not finished when these notes were
-written. The channel rows that hold the core are given below from the benches of
-CI runs that had finished, on the same layout: commit 5a5e16c for coeff and
-trimspan, whose decks are as now, and 257f020 for ringdown and startup.
-Everything else in the second table is the schematic CI run of c72782f, from
-before the core was drawn, written by `python3 doc/results.py channel
-build/signoff/channel/spec/values.csv`.
+The core was redrawn so that no driven bottom plate couples into its own
+integrator's summing side (Layout of the core, below). The figures of the
+redrawn core below are from `signoff sim` runs of its benches on the extracted
+netlist, named in the last column, with the core's own idle rows from
+`signoff/core.toml` and its ring from the same deck as `ringdown`. Magic's
+netlist holds no capacitance at all between v2 and s1, v1 and s2, or v1 and the
+top plate of CT, so the three coupling rows read zero; DRC and LVS pass
+(`signoff run signoff/core.toml --only drc,lvs`).
 
 | Row | Limit | Unit | tt | slow | fast | Run, extracted core |
 |---|---|---|---|---|---|---|
-| ringdown_freq | 831.6 to 848.4 | Hz | 839.27 | 839.30 | 839.24 | CI 257f020 |
-| ringdown_bw | 36 to 54 | Hz | 44.04 | 44.11 | 43.95 | CI 257f020 |
-| ringdown_freq_mismatch | 831.6 to 848.4 | Hz | 838.56 to 840.30 (8 values) | | | CI 5a5e16c |
-| ratio_alpha_l, _c, _t | -0.2 to 0.2 | % | 0.133, 0.133, 0.077 | | | CI 257f020 |
-| coeff_alpha_in, _l, _c, _t | -0.2 to 0.2 | % | | -0.008, -0.048, -0.012, 0.118 | | CI 5a5e16c |
-| trim_low | ≤ 17.5 | dB | 17.363 | 17.362 | 17.363 | CI 5a5e16c |
-| trim_high | ≥ 22.5 | dB | 22.743 | 22.744 | 22.740 | CI 5a5e16c |
-| trim_step | ≤ 0.4 | dB | 0.3767 | 0.3769 | 0.3761 | CI 5a5e16c |
-| gain_nominal | 19 to 21 | dB | 20.229 | | | CI 5a5e16c |
-| startup | ≤ 500 | us | 28 | 33 | 25 | CI 257f020 |
-| startup_final (own) | ≤ 15 | mV | 1.38 | 1.09 | 1.81 | CI 257f020 |
-| idle_v1_drift (own) | -50 to 50 | uV | 5.6 | 5.7 | 24.5 | CI 257f020 |
-| idle_env_drift (own) | -150 to 150 | uV | -1.58 | -0.27 | -1.91 | CI 257f020 |
-| idle_v1_swing (own) | ≤ 5 | mV | 0.71 | 0.67 | 1.10 | CI 257f020 |
+| ringdown_freq, core_ring_freq | 831.6 to 848.4 | Hz | 839.40 | 839.42 | 839.38 | n2.ringdown |
+| ringdown_bw | 36 to 54 | Hz | 44.950 | 44.944 | 44.956 | n2.ringdown |
+| ringdown_freq_mismatch | 831.6 to 848.4 | Hz | 838.59 to 840.00 (8 values) | | | n2.coeff.tt |
+| coeff_alpha_in, _l, _c | -0.2 to 0.2 | % | | +0.038, -0.049, -0.005 | | n2.coeff.slow |
+| coeff_alpha_t | -0.2 to 0.2 | % | | +0.153 | | n2.coeff.slow |
+| trim_low | ≤ 17.5 | dB | 17.314 | 17.319 | 17.311 | n2.trimspan |
+| trim_high | ≥ 22.5 | dB | 22.707 | 22.713 | 22.702 | n2.trimspan |
+| trim_step | ≤ 0.4 | dB | 0.3771 | 0.3769 | 0.3771 | n2.trimspan |
+| gain_nominal | 19 to 21 | dB | 20.188 | | | n2.trimspan |
+| trimspan_ring_bw (own) | -0.5 to 0.5 | % | -0.019 | -0.099 | +0.003 | n2.trimspan |
+| core_idle_v1_drift (own) | -50 to 50 | uV | -19.0 | -7.7 | -29.0 | n2.idle |
+| core_idle_v2_drift (own) | -50 to 50 | uV | 25.4 | 24.0 | 35.9 | n2.idle |
+| coupling_v2_s1, _v1_s2, _v1_ct (own) | ≤ 0.1 fF, 0.4 fF, 25 aF | | 0, 0, 0 | | | make layout |
+| startup | ≤ 500 | us | 28 | 33 | 25 | n2.startup |
+| startup_final (own) | ≤ 15 | mV | 0.82 | 0.66 | 1.12 | n2.startup |
+| idle_v1_drift (own) | -50 to 50 | uV | -15.2 | -1.8 | -13.8 | n2.startup |
+| idle_env_drift (own) | -150 to 150 | uV | -0.83 | 0.45 | -0.82 | n2.startup |
+| idle_v1_swing (own) | ≤ 5 | mV | 0.63 | 0.60 | 0.93 | n2.startup |
+
+The coefficient bench takes alpha_T from the pole radius of its record's ring, 1 +
+aT = 1/r^2, so it holds the damping that the core realises; the schematic core
+reads +0.017% on the same bench (run sch2.coeff.slow). The trim gains come from
+the recursion identified with integrator 2's own gain and the input's feed onto
+it, and `trimspan_ring_bw` holds that recursion's bandwidth against the fit of the
+record's first free ring. The capacitor ratios of the drawn counts are unchanged
+(ratio_alpha_l, _c, _t +0.133%, +0.133%, +0.077%, run n2.ratios). The channel,
+testmode and tone benches have not been run on the redrawn core outside CI, so
+their figures below are from the schematic CI run of c72782f, written by `python3
+doc/results.py channel build/signoff/channel/spec/values.csv` like the rest of
+that table. Its coeff_alpha_t is the damping identified from v1 and v2, as the
+bench then took it.
 
 The schematic table of c72782f follows. A range gives the least and greatest of
 the mismatch samples, and for comparator_offset the mean less and plus three
@@ -141,8 +143,9 @@ input.
 
 The pm bench still loads each integrator's OTA with its estimates (20 fF on the
 summing node and 75 fF on the output of integrator 1, 10 fF and 15 fF on
-integrator 2). The extracted core puts about 1.5 pF and 1.7 pF there, and 0.25 pF
-and 0.34 pF on integrator 2. A copy of the bench with these loads, run outside CI
+integrator 2). The core as first drawn put about 1.5 pF and 1.7 pF there, and 0.25
+pF and 0.34 pF on integrator 2, and the redrawn core puts 1.3 pF on the summing
+node of integrator 1. A copy of the bench with the first loads, run outside CI
 (`signoff sim`, runs `pmx.tt`, `pmx.slow` and `pmx.fast`), gave the worst
 integrator 1 loop 78.1, 84.8 and 72.8 degrees and integrator 2 90.6, 98.6 and
 85.9 degrees at tt, slow and fast, with at least 97.3 dB of DC loop gain.
@@ -214,6 +217,12 @@ eight to eleven runs sharing the machine.
 | tone | whole channel | tt | 28 | 2,806 | 9,162 | 29.5 (schematic) | 13.8 (schematic) |
 | decoder | shifters and trim decoder | tt, slow, fast | 3 ms at a 10 ns cap | | | | 1.5 |
 
+The redrawn core's merged netlist holds the same 216 devices and 955 capacitors
+(977 before), and its decks take the same counts: coeff at slow 927 points and
+2,454 iterations a period, trimspan at tt 955 and 2,506, idle at tt 1,445 and
+3,437 (runs n1.coeff.slow, n1.trimspan.tt and n1.idle.tt, with four to six runs
+sharing the machine).
+
 The pm bench is an AC analysis, the offset bench 40 short comparator runs and
 the ratios bench reads the netlist. The schematic counts come from the tt runs of
 each deck made while the benches were built (channel `channel_tt`, envelope
@@ -231,15 +240,12 @@ clone of commit c72782f, before the core was drawn, passed `.ci/run` in 4,945 s
 (82 minutes). With the extracted core the total CPU of the benches is about 720
 CPU-min by the counts above, about 90 minutes on 8 cores at best, and the three
 whole-channel runs of the channel bench set the length. The clean clone of
-257f020 ran both configurations with all cores each, and its channel runs had
-not finished 60 minutes into the check. `make signoff` now gives the core's
-configuration two cores and the channel's all but one. That clone finished `.ci/run` in 6,610 s
-(110 minutes) with both configurations side by side on all cores: the core's
-`SIGNOFF PASS`, and in the channel's 40 of 49 spec items met, the nine of the
-model, trim search, logic and flow open, and `SIGNOFF FAIL` only because a kind
-models configuration cannot judge a fault by LVS. That fault (ct_miscount) now
-stands in `signoff/core.toml`. The head, with the split cores of `make signoff`,
-has not had a CI run of its own.
+257f020 finished `.ci/run` in 6,610 s (110 minutes) with both configurations side
+by side on all cores: the core's `SIGNOFF PASS`, and in the channel's 40 of 49
+spec items met, the nine of the model, trim search, logic and flow open, and
+`SIGNOFF FAIL` only because a kind models configuration cannot judge a fault by
+LVS. That fault (ct_miscount) now stands in `signoff/core.toml`, and `make
+signoff` gives the core's configuration two cores and the channel's all but one.
 
 Layout of the core
 ------------------
@@ -251,18 +257,24 @@ in one row, NMOS over a vssa-tied substrate strip and PMOS in a vdda well) lies 
 the bottom. Above it runs a channel of Metal5 tracks, one for each net, over a
 Metal4 plane on vssa, so a riser crosses the other nets' tracks shielded. Over the
 channel sit OTA 1, the capacitor array and OTA 2, mirrored. In the array,
-integrator 1's CF1, CC, CT and CIN base share one centre in 27 by 19 units with
-the 15 ladder strips in a row at its edge, and integrator 2's CF2 and CL share
-another in 9 by 7, each in a ring of dummy units, with a vssa wall between them.
-Top plates are on the summing-node side. The order of the switches and of the
-tracks keeps v1 away from s2 and the top plate of CT, and v2 away from s1, and
-the script refuses a riser of one that crosses a track of the other.
+integrator 1's CC, CIN base and CT fill three centre columns of 27 units, with a
+column of dummies either side and CF1's 424 units in the eight columns beyond
+each, and the 15 ladder strips lie in a row at its lower edge. Integrator 2's CL
+fills the centre column of seven units and CF2 eight more, each column between
+columns of dummies. Each array sits in a ring of dummy units, with a vssa wall
+between the two. Top plates are on the summing-node side. The order of the
+switches and of the tracks keeps v1 away from s2 and the top plate of CT, and v2
+away from s1, and the script refuses a riser of one that crosses a track of the
+other.
 
-A bottom plate in the array also couples to its neighbours' summing node, and
-charge coupled straight into s1 or s2 leaves again in the other phase, so the
-input branches first read 0.4% to 0.8% below their ratios (doc/failures.rst).
-Four plate capacitors of Metal4 under Metal5, one across each input branch, give
-back the missing share. The layout plot is `doc/core_layout.png`.
+A driven bottom plate couples to its neighbours' top plates. Into a unit of its
+own integrator's input branches the charge adds to that branch, but charge
+coupled into a summing node leaves again in the other phase and moves the ring's
+damping (doc/failures.rst). So no input unit neighbours a feedback unit of its
+own integrator, every column's first bottom line beside the taps is vssa, a
+Metal3 shield lies between the top and bottom lines, and no bottom line of CT or
+CL crosses a bus of a summing-node net. The branch ratios are set by the
+cap_cmim units alone. The layout plot is `doc/core_layout.png`.
 
 `make layout` builds the GDS, extracts it with signoff's Magic extraction
 (capacitance only) and writes the netlist that is simulated,
