@@ -304,7 +304,7 @@ Damping of the extracted core below its ratio
    floats, so integrator 2 took a steady 0.4 mV a period. The core's idle drift
    of v2 read -159 uV and -187 uV a period at tt and fast (runs ``n1.idle.tt``
    and ``n1.idle.fast``). XCC2 and XCC1 now stand between that inverter and CL's
-   switches, and no top plate's terminal stands beside a local inverter.
+   switches, and CL's top plate is beside no local inverter.
 
 LVS refuses the estimated wire loads
    signoff's LVS refuses the kit's cparasitic instances as ideal elements, which

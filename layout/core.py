@@ -337,9 +337,9 @@ def draw_ota(lib, pcell_dir):
 # COLUMN PLAN
 # Tgates as (name, left terminal, right terminal, en, enb), left to right. The tgate is symmetric, so
 # XLAk is drawn mirrored to put its strip terminal beside the one of XLBk. Neighbouring terminals are
-# of nets that may couple, and no top plate's terminal stands beside a local inverter: cc_bot far
-# from cl_top and s2, and cl_top away from the p2e and p2d inverters, whose edges would leave charge
-# on it for integrator 2 each period.
+# of nets that may couple: cc_bot stands far from cl_top and s2, and cl_top away from the p2e and
+# p2d inverters, whose edges would leave charge on it for integrator 2 each period. in_top stands
+# beside the p1e inverter, with 0.22 fF to p1eb against 0.09 fF for the other top plates.
 LEFT = [
     ('inv', 'rst'),
     ('tg', 'XRST1', 's1', 'v1', 'rst', 'rstb'),
