@@ -61,7 +61,9 @@ Ports
    * - rst
      - input
      - vddd
-     - High clears both integrators and the lowpass
+     - High clears both integrators and the lowpass. Hold rst high while the
+       supplies come up, and after any supply dip. Otherwise the resonator rings
+       down the charge left on its integrators, with a time constant of about 7 ms.
    * - trim3 to trim0
      - input
      - vddd
@@ -85,7 +87,8 @@ Ports
    * - cmp
      - output
      - vddd
-     - Test decision in test mode, rectifier decision otherwise
+     - Test decision in test mode, high when env is above vtest. Rectifier
+       decision otherwise, high when v1 is above vcm
 
 The analog ground vcm = vdda/2 is made inside the channel.
 
