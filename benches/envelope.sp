@@ -20,8 +20,8 @@ envelope: envelope path alone, one copy, four records in turn: a held 840 Hz rin
 * One copy of the path, so no other copy loads the clock lines or vcm. The control block runs
 * the records in turn, each from time zero, with record set to 0 ring, 1 idle, 2 high, 3 low.
 .param record=0
-.param ring_periods=40
-.param pinned_periods=30
+.param ring_periods=24
+.param pinned_periods=24
 .csparam ring_stop={reset_end+ring_periods*period}
 .csparam pinned_stop={reset_end+pinned_periods*period}
 

@@ -3,6 +3,11 @@ ringdown: resonator core alone, one packet after rst at code 15, fit over 10 ms
 .include core.inc
 .include sources.inc
 
+* STEP RECIPE
+* The ring's rows hold its frequency within 1% and its decay within 20%, so the 10 ms record
+* runs at a looser tolerance. make recipe holds it against the strict settings.
+.options reltol=1e-3
+
 .param reset_end={clock_start+4*period}
 .param packet={clock_start+8*period+6u}
 

@@ -21,8 +21,8 @@ Transient stops with NaN after one failed Newton step
    every retry from the last, diverged iterate instead of from the last accepted
    point, so each shorter step failed as well. With ``chgtol=1e-12`` the step
    control ignored the small digital nodes and stepped straight across edges. We
-   keep the step control on every node (``reltol=1e-4``, ``trtol=1``) and cap the
-   step at 10 ns.
+   keep the step control on every node (``reltol=1e-4``) and place the step near
+   every edge (the entries below give the recipe).
 
 Transient stops with NaN at a source breakpoint
    With tight step control but steps of 50 ns or more between edges, runs failed
@@ -45,6 +45,20 @@ Whole-channel period too slow for CI
    measured delays. Both recipes were checked against the 10 ns cap on v1 over
    40 periods after the packet with ``make recipe``: 0.013% of the ring's peak on
    the core and 0.003% on the whole channel, against the 0.02% allowed.
+
+CI past its two hours with the extracted core
+   The clean clone of f02b8ee ran for about 3.6 hours, and its start-up, envelope
+   and channel benches stopped at their time-outs. With nine runs sharing the
+   eight cores, a period cost 8 to 10 CPU-s on the core alone and 69 to over 90
+   on the whole channel, about twice the ledger's figures, and the two 10 ms rings of
+   each corner, one in each configuration, took 61 to 77 minutes each. Every deck
+   now runs at ``trtol=7``, which held v1 within 0.0055% of the ring's peak on the
+   core and 0.003% on the whole channel. The 10 ms ring runs at ``reltol=1e-3``
+   (0.0115%), the channel and envelope records were cut to the length that their
+   rows need, and the core's configuration has a core for each corner of its
+   ring. A start-up record cut to 18 periods after rst falls read idle_v1_drift
+   at +50.2 uV at fast (run n3.startup.fast), over the 50 uV limit, because its
+   trend still held the settling after the release, so it keeps its 34 periods.
 
 Core deck with a modelled vcm
    A first core deck modelled the vcm follower as an R-L network fitted to its

@@ -69,6 +69,19 @@ top plate of CT, so the three coupling rows read zero; DRC and LVS pass
 | idle_env_drift (own) | -150 to 150 | uV | -0.83 | 0.45 | -0.82 | n2.startup |
 | idle_v1_swing (own) | ≤ 5 | mV | 0.63 | 0.60 | 0.93 | n2.startup |
 
+The n2 runs are at `trtol=1` with the earlier records (Simulation cost). Runs at
+the present recipes and records (`signoff sim`, runs n3) gave:
+
+| Row | Limit | Unit | Figure | Corner | Run |
+|---|---|---|---|---|---|
+| ringdown_freq, ringdown_bw | 831.6 to 848.4, 36 to 54 | Hz | 839.38, 44.96 | tt | n3.ringdown.tt |
+| coeff_alpha_in, _l, _c, _t | -0.2 to 0.2 | % | +0.038, -0.048, -0.005, +0.138 | slow | n3.coeff.slow |
+| trim_low, trim_high, trim_step | ≤ 17.5, ≥ 22.5, ≤ 0.4 | dB | 17.313, 22.707, 0.3771 | tt | n3.trimspan.tt |
+| gain_nominal, trimspan_ring_bw | 19 to 21 dB, -0.5 to 0.5 % | | 20.187, -0.013 | tt | n3.trimspan.tt |
+| envelope_corners | -5 to 5 | % | -0.043 | tt | n3.envelope.tt |
+| envelope_offset_high, _low, _diff | ±2.4, ±2.4, ±1.1 | mV | -0.206, -0.251, +0.046 | tt | n3.envelope.tt |
+| envelope_idle_drift | -13 to 13 | uV | -1.35 | tt | n3.envelope.tt |
+
 The coefficient bench takes alpha_T from the pole radius of its record's ring, 1 +
 aT = 1/r^2, so it holds the damping that the core realises; the schematic core
 reads +0.017% on the same bench (run sch2.coeff.slow). The trim gains come from
@@ -182,70 +195,74 @@ Simulation cost
 
 The kit's PSP models run through OSDI, and ngspice-45 restarts a rejected Newton
 step of an OSDI device from its diverged iterate, so one failed step at a fast
-clock edge ends a run (doc/failures.rst). Every transient therefore runs at
-`method=gear reltol=1e-4 trtol=1`. The step may grow to 1 us between edges, and
-the idle step guide of `benches/guide.inc` places breakpoints from 1 us before to
-0.5 us after every pin edge, where the delayed edges fall. The resonator rows run
-on a deck of the core alone (`benches/core.inc`), whose phases follow the clocks
-block's delays at tt (closing 160 ns, late opening 179 ns; the whole channel
-measures 158 to 166 ns and 180 to 183 ns over the three corners).
+clock edge ends a run (doc/failures.rst). Every transient runs at `method=gear
+reltol=1e-4 trtol=7` with the step allowed to grow to 1 us between edges, and the
+idle step guide of `benches/guide.inc` places breakpoints from 1 us before to 0.5
+us after every pin edge, where the delayed edges fall. The 10 ms ring of
+`benches/ringdown.sp` alone runs at `reltol=1e-3`, because its rows hold the
+frequency within 1% and the bandwidth within 20%. The whole channel at
+`reltol=1e-3` stops at 37 us with its step too small on ibias, so no other deck
+takes it. The resonator rows run on a deck of the core alone (`benches/core.inc`),
+whose phases follow the clocks block's delays at tt (closing 160 ns, late opening
+179 ns; the whole channel measures 158 to 166 ns and 180 to 183 ns over the three
+corners).
 
-The recipe was checked against the same decks at a 10 ns cap with `make recipe`,
-on v1 over 40 periods after the packet: the largest difference is 0.013% of the
-ring's peak on the core alone (1.5 ms decks, runs `rdshort` and `rdstrict`) and
-0.003% on the whole channel (the tt run of `channel` against a 1.4 ms strict run),
-inside the 0.02% allowed. The strict whole-channel deck took 5,080 points and
-50.8 CPU-s a period against 2,853 points and 35.3 CPU-s with the recipe.
+Each recipe was compared on v1 at the phase ends with the deck it replaced, on
+copies of the CI decks cut short and run six at a time. On 1.35 ms of the extracted
+ringdown deck at tt (40 periods after the packet), against the same deck at a 10
+ns cap, the largest difference is 0.0004% of the ring's peak at `trtol=1`,
+0.0055% at `trtol=7` and 0.0115% at `trtol=7 reltol=1e-3`, for 401, 234 and 104
+to 140 CPU-s. On 0.45 ms of the whole channel with the extracted core (ten periods
+after the packet) `trtol=7` ran through at tt, slow and fast, within 2.5 uV of
+v1 (0.003% of its peak) and 4 uV of env of the `trtol=1` run, for 637 against
+976 CPU-s. `make recipe` repeats the ringdown and channel comparisons on full
+decks and was not run with these recipes.
 
-Ledger of the decks that CI runs, from ngspice's own counts (`rusage`) at tt. The
-figures for the extracted core are from the CI runs of 5a5e16c (coeff at slow,
-trimspan) and 257f020 (ringdown, ring, idle, startup), in which the two
-configurations ran side by side, 11 to 16 ngspice runs on the 8 cores, so their
-CPU seconds are inflated by the sharing. The others are from the schematic, with
-eight to eleven runs sharing the machine.
+Each record is the shortest that resolves its rows. The ring of the ringdown
+and ring benches is fitted over 10 ms. The channel bench fits 40 periods after the
+packet, the start-up record ends 34 periods after rst falls, and the envelope
+bench's records run 24 periods after rst falls, enough for the 20 samples of its
+settled-offset fit.
 
-| Deck | What it holds | Runs in CI | Periods a run | Points a period | Iterations a period | CPU-s a period | CPU-min a run |
-|---|---|---|---|---|---|---|---|
-| ringdown (channel), ring (core) | extracted core alone, bias by sources.inc | tt, slow, fast, in each configuration | 460 | 1,467 | 3,531 | 4.9 to 5.0 | 38 |
-| idle (core) | extracted core alone, bias by sources.inc | tt, slow, fast | 48 | 1,436 | 3,420 | 6.2 | 4.9 |
-| coeff | extracted core alone, bias block | slow, 8 samples at tt | 74 | 938 | 2,486 | 3.85 (slow) | 4.8 |
-| trimspan | extracted core alone, bias block | tt, slow, fast | 164 | 960 | 2,521 | 3.58 | 9.8 |
-| envelope | envelope path, four records | tt, slow, fast | 46 + 46 + 36 + 36 | 2,812 | 9,140 | 11.4 | 31.2 |
-| channel | whole channel | tt, slow, fast | 116 | 2,853 | 9,264 | 35.3 (schematic) | 68 (schematic) |
-| startup | whole channel, extracted core | tt, slow, fast | 40 | 2,949 | 9,525 | 43.5 | 29.0 |
-| testmode | whole channel and an idle lowpass | tt, slow, fast | 32 | 2,816 | 9,187 | 29.1 (schematic) | 15.5 (schematic) |
-| tone | whole channel | tt | 28 | 2,806 | 9,162 | 29.5 (schematic) | 13.8 (schematic) |
-| decoder | shifters and trim decoder | tt, slow, fast | 3 ms at a 10 ns cap | | | | 1.5 |
+Ledger of the decks that CI runs, in periods of 25 us and CPU-s a period. The
+earlier figures, at `trtol=1` and with longer records, are from the clean-clone CI
+run of f02b8ee on this machine, with nine runs sharing its eight cores. That run
+took about 3.6 hours, with the start-up, envelope and channel benches stopped
+at their time-outs, and is why the recipes and records were cut.
 
-The redrawn core's merged netlist holds the same 216 devices and 955 capacitors
-(977 before), and its decks take the same counts: coeff at slow 927 points and
-2,454 iterations a period, trimspan at tt 955 and 2,506, idle at tt 1,445 and
-3,437 (runs n1.coeff.slow, n1.trimspan.tt and n1.idle.tt, with four to six runs
-sharing the machine).
+| Deck | What it holds | Runs in CI | Periods a run, before and now | CPU-s a period at trtol=1, CI of f02b8ee |
+|---|---|---|---|---|
+| ringdown (channel), ring (core) | extracted core alone, bias by sources.inc | tt, slow, fast, in each configuration | 460, 460 | 8.0 to 10.1 |
+| idle (core) | extracted core alone, bias by sources.inc | tt, slow, fast | 48, 48 | 7.9 to 10.4 |
+| coeff | extracted core alone, bias block | slow, 8 samples at tt | 74, 74 | 7.1 to 8.0 |
+| trimspan | extracted core alone, bias block | tt, slow, fast | 164, 164 | 7.8 to 7.9 |
+| envelope | envelope path, four records | tt, slow, fast | 46 + 46 + 36 + 36, 30 + 30 + 30 + 30 | 29 to 33 |
+| channel | whole channel | tt, slow, fast | 116, 54 | over 51 (not finished in 100 min) |
+| startup | whole channel, extracted core | tt, slow, fast | 40, 40 | over 90 (not finished in 60 min) |
+| testmode | whole channel and an idle lowpass | tt, slow, fast | 32, 32 | 74 to 82 |
+| tone | whole channel | tt | 28, 28 | 69 |
+| decoder | shifters and trim decoder | tt, slow, fast | 3 ms at a 10 ns cap | 250 to 320 CPU-s a run |
+
+At the present recipes and records, with five to seven runs sharing the machine, a
+period cost 3.2 CPU-s on the ringdown deck (1,469 CPU-s a run, n3.ringdown.tt), 4.6
+on coeff at slow (n3.coeff.slow), 4.8 on trimspan (n3.trimspan.tt), 18.5 on the
+envelope path (n3.envelope.tt) and 52 on the whole channel (a start-up record
+of 24 periods, n3.startup.tt).
 
 The pm bench is an AC analysis, the offset bench 40 short comparator runs and
-the ratios bench reads the netlist. The schematic counts come from the tt runs of
-each deck made while the benches were built (channel `channel_tt`, envelope
-`env4.tt`, and the runs of each bench under `build/signoff/`). With the extracted
-core a whole-channel period costs about half as much again per Newton iteration
-(startup, 43.5 against 28.0 CPU-s for about the same points and iterations),
-part of it the heavier sharing of that run. The bias block's model in
-`benches/sources.inc` costs about a third more a period than the block itself, so
-only the decks that the core's configuration runs use it.
+the ratios bench reads the netlist. `make signoff` runs `signoff/channel.toml`
+and `signoff/core.toml` side by side, the core's with three cores, one for each
+corner of its ring, and the channel's with the rest.
 
 CI (`make check`) runs the Python tests, builds and extracts the core (`make
-layout`), and runs `signoff/channel.toml` and `signoff/core.toml` side by side
-with every bench at its corners and samples and the planted faults. The clean
-clone of commit c72782f, before the core was drawn, passed `.ci/run` in 4,945 s
-(82 minutes). With the extracted core the total CPU of the benches is about 720
-CPU-min by the counts above, about 90 minutes on 8 cores at best, and the three
-whole-channel runs of the channel bench set the length. The clean clone of
-257f020 finished `.ci/run` in 6,610 s (110 minutes) with both configurations side
-by side on all cores: the core's `SIGNOFF PASS`, and in the channel's 40 of 49
-spec items met, the nine of the model, trim search, logic and flow open, and
-`SIGNOFF FAIL` only because a kind models configuration cannot judge a fault by
-LVS. That fault (ct_miscount) now stands in `signoff/core.toml`, and `make
-signoff` gives the core's configuration two cores and the channel's all but one.
+layout`), and runs both configurations with every bench at its corners and
+samples and the planted faults. The clean clone of c72782f, before the core was
+drawn, passed `.ci/run` in 4,945 s and that of 257f020 in 6,610 s. No clean-clone
+run of `.ci/run` has been made with the present recipes and records, so its
+length is not known. By the counts above, with the channel, testmode and tone
+records priced at 52 CPU-s a period and idle at coeff's,
+the benches of both configurations total about 740 CPU-min, about 93 minutes on
+eight cores, inside CI's 120 minutes but well over the 30 that it aims at.
 
 Layout of the core
 ------------------
