@@ -49,7 +49,7 @@ swapped: deps layout
 	$(PYTHON) tests/cases/ring_phase_ends.py build/signoff/swapped.normal/spec/ringdown/tt/ring.txt \
 		build/signoff/swapped.exchanged/spec/ringswap/tt/ringswap.txt > tests/cases/ring_phase_ends.txt
 
-# STEP RECIPE, v1 after the packet against the 10 ns cap at reltol=1e-4 over 40 periods
+# STEP RECIPE, v1 after the packet against the 10 ns cap at reltol=1e-4, over 40 periods of the core and the channel's fit window
 RELATIVE := sed -e 's\#include \.\./\#include ../../\#' -e 's\#include \([a-z0-9]*\.inc\)\#include ../../benches/\1\#'
 
 recipe: deps layout
@@ -57,7 +57,7 @@ recipe: deps layout
 	$(RELATIVE) -e 's/^\.tran .*/.tran 0.1u 1.5m 0 1u uic/' benches/ringdown.sp > build/recipe/core_recipe.sp
 	$(RELATIVE) -e 's/^\.tran .*/.tran 0.1u 1.5m 0 10n uic/' -e '/^\.options/d' benches/ringdown.sp > build/recipe/core_strict.sp
 	$(RELATIVE) benches/channel.sp > build/recipe/channel_recipe.sp
-	$(RELATIVE) -e 's/^\.tran .*/.tran 0.1u 1.35m 0 10n uic/' benches/channel.sp > build/recipe/channel_strict.sp
+	$(RELATIVE) -e 's/^\.tran .*/.tran 0.1u 0.85m 0 10n uic/' benches/channel.sp > build/recipe/channel_strict.sp
 	for bench in core_recipe core_strict channel_recipe channel_strict; do \
 		signoff sim signoff/extra/extra.toml $$bench --corner tt --out build/signoff/recipe.$$bench > build/recipe/$$bench.log 2>&1 & \
 	done; wait
@@ -86,10 +86,11 @@ plots: deps
 test: deps
 	$(PYTHON) -m pytest -q tests
 
-# The configurations run side by side and print their tables in turn. The core's own runs take
-# three cores, one for each corner of its ring, and the channel's the rest.
+# The configurations run side by side and print their tables in turn. The core's runs take three
+# jobs, one for each corner of its ring, and the channel's one for every core. The machine is
+# oversubscribed while the core's runs last, so no core stands idle once they end.
 CORE_JOBS := 3
-CHANNEL_JOBS := $(shell echo $$(( $$(nproc) > 4 ? $$(nproc) - 3 : 2 )))
+CHANNEL_JOBS := $(shell nproc)
 
 signoff: deps layout
 	@mkdir -p build/runs

@@ -19,7 +19,7 @@ Vtest vtest_source 0 pwl(0 0 {ramp} {vcm})
 Vtsel tsel_source 0 0
 
 .save v(p1) v(p2) v(rst) v(vin) v(xdut.v1) v(xdut.v2) v(xdut.vcm) v(env) v(xdut.p1e) v(xdut.p1d) i(vdda) i(vddd)
-.tran 0.1u 1.35m 0 1u uic
+.tran 0.1u 0.85m 0 1u uic
 
 .control
 set wr_singlescale
@@ -27,8 +27,8 @@ set wr_vecnames
 run
 rusage totiter tranpoints trantime
 wrdata channel.txt v(p1) v(p2) v(rst) v(vin) v(xdut.v1) v(xdut.v2) v(xdut.vcm) v(env) v(xdut.p1e) v(xdut.p1d)
-meas tran idda avg i(vdda) from=0.35m to=1.35m
-meas tran iddd avg i(vddd) from=0.35m to=1.35m
+meas tran idda avg i(vdda) from=0.35m to=0.85m
+meas tran iddd avg i(vddd) from=0.35m to=0.85m
 let idd_ua = -1e6*(idda+iddd)
 print idd_ua
 .endc

@@ -7,6 +7,11 @@ envelope: envelope path alone, one copy, four records in turn: a held 840 Hz rin
 .include ../circuits/envelope.sp
 .include guide.inc
 
+* STEP RECIPE
+* At trtol=7 records of this path stopped at the clocks block's delayed edges with the step
+* too small, with or without the breakpoints of edges.inc, so this deck keeps trtol=1.
+.options trtol=1
+
 * START
 * As in pins.inc: supply ramp from zero with rst high, clocks from time zero, rst released
 * at a p1 rising edge four periods after clock_start.

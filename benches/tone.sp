@@ -2,6 +2,7 @@ tone: test decision with a 60 mV tone at 840 Hz and code 8, atest on env, the sa
 .include ../circuits/channel.sp
 .include pins.inc
 .include guide.inc
+.include edges.inc
 
 .param test=1
 .param reset_end={clock_start+4*period}

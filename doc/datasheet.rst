@@ -132,14 +132,15 @@ its limit and its figure at each corner, and the rows not yet met stand in
      - 44.95 Hz (tt), 44.94 Hz (slow), 44.96 Hz (fast)
      - code 15, 10 ms fit; ringdown; extracted, runs n2.ringdown
    * - Ring frequency and bandwidth, whole channel
-     - 839.58 to 839.63 Hz and 44.53 to 44.55 Hz
-     - code 8 on the pins, 2.5 ms fit, three corners; channel; schematic
+     - 839.37 to 839.41 Hz and 44.94 to 44.95 Hz
+     - code 8 on the pins, 40-period fit, three corners; channel; extracted core,
+       clean-clone CI run of bcf7538
    * - Gain at 840 Hz
      - 17.31 dB at code 0, 20.19 dB at code 8, 22.71 dB at code 15, steps at most 0.377 dB
      - tt; trimspan (slow and fast within 0.01 dB); extracted, runs n2.trimspan
    * - Supply current, vdda and vddd
      - 26.3 uA (tt), 25.4 uA (slow), 27.7 uA (fast)
-     - while ringing; channel; schematic
+     - while ringing; channel; extracted core, clean-clone CI run of bcf7538
    * - Capacitor ratios against the specification
      - +0.133%, +0.133%, +0.077% (aL, aC, aT)
      - drawn unit counts; ratios; extracted MIMs, run n2.ratios

@@ -302,6 +302,12 @@ Review of the drawn core
      - Severity
      - Fix
      - Covered by
+   * - E1
+     - The coupling figures read a net pair that the netlist does not hold as
+       zero, so a renamed summing node passed every coupling row.
+     - A check that cannot fail
+     - A net that the extracted core does not name fails the command.
+     - ``couplings`` rows; ``tests/test_extracted.py`` (a renamed summing node)
    * - E2
      - Plate capacitors tuned to the extractor set the branch ratios, and hid
        couplings into the summing nodes that narrowed the ring 1.7%.

@@ -60,6 +60,22 @@ CI past its two hours with the extracted core
    at +50.2 uV at fast (run n3.startup.fast), over the 50 uV limit, because its
    trend still held the settling after the release, so it keeps its 34 periods.
 
+Records stopped at the delayed clock edges
+   The clean clone of bcf7538 failed after 6,628 s. Three of the twelve envelope
+   records (at slow and fast) and the tone record (tt) stopped with the step too
+   small on ibias, each 166 to 178 ns after a pin edge, where the clocks block's
+   delayed edges fall, between two corners of the step guide 50 ns apart. A
+   rerun of the tone deck stopped at the same instant, and 1 pF on ibias did not
+   move the stop of the envelope ring record at fast. A second idle source
+   (``benches/edges.inc``) with a breakpoint every 5 ns from 140 to 200 ns after
+   each pin edge carried the tone deck through, for about 6% more points, but an
+   envelope record at fast then stopped 170 ns after a pin edge. The tone deck
+   keeps the added breakpoints and the envelope deck runs at trtol=1, at 1.8
+   times the points, which carried every one of its records through. The same
+   run showed the channel's configuration on five jobs for an hour after the
+   core's had ended, so the channel now takes a job for every core, and its
+   record was cut to the 20 periods after the packet that its fit needs.
+
 Core deck with a modelled vcm
    A first core deck modelled the vcm follower as an R-L network fitted to its
    impedance. Its 6.6 mH inductor held the step near 50 ns between edges and

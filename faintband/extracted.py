@@ -128,7 +128,24 @@ def differences(magic, merged, cell):
     return gaps[pair], pair, len(gaps)
 
 
-def coupling(pairs, one, other):
+def nets(text, cell):
+    """Every net named in one subcircuit, its ports and the nodes of its elements."""
+    ports, body = elements(text, cell)
+    named = set(ports)
+    for _, words in body:
+        if words[0][0].lower() == "x":
+            named.update(split_instance(words)[0])
+        else:
+            named.update(word for word in words[1:3] if "=" not in word)
+    return named
+
+
+def coupling(pairs, named, one, other):
+    """Capacitance between two nets, zero where nothing joins them. A net that the netlist does not
+    name fails, so a renamed net never reads as a clean layout."""
+    missing = sorted({one, other} - named)
+    if missing:
+        raise NetlistError(f"no net {', '.join(missing)} in the extracted core")
     return pairs.get(frozenset((one, other)), 0.0)
 
 
@@ -150,10 +167,13 @@ def main(argv=None):
         netlist = os.environ.get("SIGNOFF_NETLIST")
         if not netlist or not Path(netlist).is_file():
             raise SystemExit("couplings: no $SIGNOFF_NETLIST")
-        pairs = capacitances(Path(netlist).read_text(), "core")
-        print(f"v2_s1_ff = {1e15 * coupling(pairs, 'v2', 's1'):.6g}")
-        print(f"v1_s2_ff = {1e15 * coupling(pairs, 'v1', 's2'):.6g}")
-        print(f"v1_ct_af = {1e18 * coupling(pairs, 'v1', 'ct_top'):.6g}")
+        text = Path(netlist).read_text()
+        pairs, named = capacitances(text, "core"), nets(text, "core")
+        figures = {"v2_s1_ff": 1e15 * coupling(pairs, named, "v2", "s1"),
+                   "v1_s2_ff": 1e15 * coupling(pairs, named, "v1", "s2"),
+                   "v1_ct_af": 1e18 * coupling(pairs, named, "v1", "ct_top")}
+        for name, value in figures.items():
+            print(f"{name} = {value:.6g}")
     else:
         raise SystemExit("usage: merge CELL MAGIC_NETLIST OUTPUT | couplings")
 

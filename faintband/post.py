@@ -13,7 +13,7 @@ from . import coeff, records, resonator, ringfit
 LEAD_S = 0.1e-6
 PERIOD_S = 25e-6
 FIT_PERIODS = 400
-CHANNEL_FIT_PERIODS = 40
+CHANNEL_FIT_PERIODS = 20
 CAREA = {"typ": 1.5e-15, "wcs": 1.1 * 1.5e-15, "bcs": 0.9 * 1.5e-15}
 
 # RECORD COLUMNS

@@ -97,6 +97,23 @@ def test_couplings_known_answer():
     assert float(figures["v1_ct_af"]) == pytest.approx(12, rel=1e-6)
 
 
+def test_couplings_of_a_renamed_net_fail():
+    code, figures = couplings({"SIGNOFF_NETLIST": str(CASES / "extracted_renamed.spice")})
+    assert code != 0
+    assert "v1_s2_ff" not in figures
+
+
+def test_nets_that_nothing_joins_read_zero():
+    text = units()
+    pairs, named = extracted.capacitances(text, "core"), extracted.nets(text, "core")
+    assert extracted.coupling(pairs, named, "v2", "ct_top") == 0.0
+    assert extracted.coupling(pairs, named, "s1", "v2") == pytest.approx(6.5e-17, rel=1e-9)
+    with pytest.raises(extracted.NetlistError):
+        extracted.coupling(pairs, named, "v1", "sum2")
+    with pytest.raises(extracted.NetlistError):
+        extracted.coupling(pairs, named, "sum2", "v1")
+
+
 def test_couplings_without_a_netlist_fail(tmp_path):
     code, _ = couplings({"SIGNOFF_NETLIST": str(tmp_path / "none.spice")})
     assert code != 0

@@ -88,12 +88,27 @@ reads +0.017% on the same bench (run sch2.coeff.slow). The trim gains come from
 the recursion identified with integrator 2's own gain and the input's feed onto
 it, and `trimspan_ring_bw` holds that recursion's bandwidth against the fit of the
 record's first free ring. The capacitor ratios of the drawn counts are unchanged
-(ratio_alpha_l, _c, _t +0.133%, +0.133%, +0.077%, run n2.ratios). The channel,
-testmode and tone benches have not been run on the redrawn core outside CI, so
-their figures below are from the schematic CI run of c72782f, written by `python3
-doc/results.py channel build/signoff/channel/spec/values.csv` like the rest of
-that table. Its coeff_alpha_t is the damping identified from v1 and v2, as the
-bench then took it.
+(ratio_alpha_l, _c, _t +0.133%, +0.133%, +0.077%, run n2.ratios).
+
+The clean-clone CI run of bcf7538 ran the whole channel with the extracted core
+at every corner (its channel bench then fitted 40 periods):
+
+| Row | Limit | Unit | tt | slow | fast |
+|---|---|---|---|---|---|
+| channel_freq (own) | 831.6 to 848.4 | Hz | 839.391 | 839.406 | 839.373 |
+| channel_bw (own) | 36 to 54 | Hz | 44.939 | 44.935 | 44.948 |
+| channel_gain (own) | 19 to 21 | dB | 20.189 | 20.190 | 20.188 |
+| supply_current | ≤ 80 | uA | 26.3 | | |
+| testmode_cmp, testmode_atest (own) | 0, ≤ 1 mV | | 0, 0.000 | 0, 0.000 | 0, 0.000 |
+| testmode_env (own) | -5 to 5 | % | 1.71 | 1.08 | 2.53 |
+
+Its tone record and the envelope records at slow and fast stopped at a delayed
+clock edge (Simulation cost). The tone deck with the breakpoints of
+`benches/edges.inc` reads testmode_tone at +0.022 dB at tt (run n4.tone.tt). The
+envelope deck holds no part of the core. The schematic table below, of the CI run
+of c72782f, is written by `python3 doc/results.py channel
+build/signoff/channel/spec/values.csv`. Its coeff_alpha_t is the damping
+identified from v1 and v2, as the bench then took it.
 
 The schematic table of c72782f follows. A range gives the least and greatest of
 the mismatch samples, and for comparator_offset the mean less and plus three
@@ -196,11 +211,13 @@ Simulation cost
 The kit's PSP models run through OSDI, and ngspice-45 restarts a rejected Newton
 step of an OSDI device from its diverged iterate, so one failed step at a fast
 clock edge ends a run (doc/failures.rst). Every transient runs at `method=gear
-reltol=1e-4 trtol=7` with the step allowed to grow to 1 us between edges, and the
+reltol=1e-4 trtol=7` with the step allowed to grow to 1 us between edges. The
 idle step guide of `benches/guide.inc` places breakpoints from 1 us before to 0.5
-us after every pin edge, where the delayed edges fall. The 10 ms ring of
-`benches/ringdown.sp` alone runs at `reltol=1e-3`, because its rows hold the
-frequency within 1% and the bandwidth within 20%. The whole channel at
+us after every pin edge. The tone deck adds `benches/edges.inc`, a breakpoint
+every 5 ns from 140 to 200 ns after each pin edge, where the delayed edges fall,
+and the envelope deck runs at `trtol=1`. The 10 ms ring of `benches/ringdown.sp`
+runs at `reltol=1e-3`, because its rows hold the frequency within 1% and the
+bandwidth within 20%. The whole channel at
 `reltol=1e-3` stops at 37 us with its step too small on ibias, so no other deck
 takes it. The resonator rows run on a deck of the core alone (`benches/core.inc`),
 whose phases follow the clocks block's delays at tt (closing 160 ns, late opening
@@ -212,57 +229,64 @@ copies of the CI decks cut short and run six at a time. On 1.35 ms of the extrac
 ringdown deck at tt (40 periods after the packet), against the same deck at a 10
 ns cap, the largest difference is 0.0004% of the ring's peak at `trtol=1`,
 0.0055% at `trtol=7` and 0.0115% at `trtol=7 reltol=1e-3`, for 401, 234 and 104
-to 140 CPU-s. On 0.45 ms of the whole channel with the extracted core (ten periods
-after the packet) `trtol=7` ran through at tt, slow and fast, within 2.5 uV of
-v1 (0.003% of its peak) and 4 uV of env of the `trtol=1` run, for 637 against
-976 CPU-s. `make recipe` repeats the ringdown and channel comparisons on full
-decks and was not run with these recipes.
+to 140 CPU-s. Looser still (`reltol=2e-3 trtol=15`, `reltol=3e-3`) saved only 18%
+of the points for 0.015% to 0.017%, so the ring keeps `reltol=1e-3`. On 0.45 ms of
+the whole channel with the extracted core (ten periods after the packet) `trtol=7`
+ran through at tt, slow and fast, within 2.5 uV of v1 (0.003% of its peak) and 4 uV
+of env of the `trtol=1` run, for 637 against 976 CPU-s. `make recipe` repeats the
+ringdown and channel comparisons on full decks and was not run with these recipes.
 
-Each record is the shortest that resolves its rows. The ring of the ringdown
-and ring benches is fitted over 10 ms. The channel bench fits 40 periods after the
-packet, the start-up record ends 34 periods after rst falls, and the envelope
-bench's records run 24 periods after rst falls, enough for the 20 samples of its
-settled-offset fit.
+At `trtol=7` the clean-clone CI run of bcf7538 lost three of the twelve envelope
+records (slow and fast) and the tone record (tt), each stopped at a delayed edge
+with its step too small. A run is repeated exactly, so a rerun of the tone deck
+stopped at the same instant, and the channel, startup and testmode decks, which
+ran through at every corner in that run, keep `trtol=7`. With `benches/edges.inc`
+the tone deck ran through (run n4.tone.tt), but an envelope record at fast still
+stopped, 170 ns after a pin edge. The envelope deck therefore keeps `trtol=1`, at
+1.8 times the points of `trtol=7`, and each of its records was run through at
+`trtol=1` at tt, slow and fast (runs v1 and the CI run of f02b8ee).
 
-Ledger of the decks that CI runs, in periods of 25 us and CPU-s a period. The
-earlier figures, at `trtol=1` and with longer records, are from the clean-clone CI
-run of f02b8ee on this machine, with nine runs sharing its eight cores. That run
-took about 3.6 hours, with the start-up, envelope and channel benches stopped
-at their time-outs, and is why the recipes and records were cut.
+Each record is the shortest that resolves its rows. The ring of the ringdown and
+ring benches is fitted over 10 ms. The channel bench fits 20 periods after the
+packet; on the 1.35 ms records of the CI run of bcf7538 the 20-period fit is
+within 0.002 Hz and 0.03 Hz of the 39-period fit at tt and fast. The start-up
+record ends 34 periods after rst falls, and the envelope bench's records run 24
+periods after rst falls, enough for the 20 samples of its settled-offset fit.
 
-| Deck | What it holds | Runs in CI | Periods a run, before and now | CPU-s a period at trtol=1, CI of f02b8ee |
+Ledger of the decks that CI runs, in periods of 25 us and CPU-s a period, from
+the clean-clone CI run of bcf7538 on this machine (eight cores, eight runs at a
+time).
+
+| Deck | What it holds | Runs in CI | Periods a run | CPU-s a period |
 |---|---|---|---|---|
-| ringdown (channel), ring (core) | extracted core alone, bias by sources.inc | tt, slow, fast, in each configuration | 460, 460 | 8.0 to 10.1 |
-| idle (core) | extracted core alone, bias by sources.inc | tt, slow, fast | 48, 48 | 7.9 to 10.4 |
-| coeff | extracted core alone, bias block | slow, 8 samples at tt | 74, 74 | 7.1 to 8.0 |
-| trimspan | extracted core alone, bias block | tt, slow, fast | 164, 164 | 7.8 to 7.9 |
-| envelope | envelope path, four records | tt, slow, fast | 46 + 46 + 36 + 36, 30 + 30 + 30 + 30 | 29 to 33 |
-| channel | whole channel | tt, slow, fast | 116, 54 | over 51 (not finished in 100 min) |
-| startup | whole channel, extracted core | tt, slow, fast | 40, 40 | over 90 (not finished in 60 min) |
-| testmode | whole channel and an idle lowpass | tt, slow, fast | 32, 32 | 74 to 82 |
-| tone | whole channel | tt | 28, 28 | 69 |
-| decoder | shifters and trim decoder | tt, slow, fast | 3 ms at a 10 ns cap | 250 to 320 CPU-s a run |
-
-At the present recipes and records, with five to seven runs sharing the machine, a
-period cost 3.2 CPU-s on the ringdown deck (1,469 CPU-s a run, n3.ringdown.tt), 4.6
-on coeff at slow (n3.coeff.slow), 4.8 on trimspan (n3.trimspan.tt), 18.5 on the
-envelope path (n3.envelope.tt) and 52 on the whole channel (a start-up record
-of 24 periods, n3.startup.tt).
+| ringdown (channel), ring (core) | extracted core alone, bias by sources.inc | tt, slow, fast, in each configuration | 460 | 2.7 to 2.9 |
+| idle (core) | extracted core alone, bias by sources.inc | tt, slow, fast | 48 | 4.4 to 4.9 |
+| coeff | extracted core alone, bias block | slow, 8 samples at tt | 74 | 3.6 to 4.7 |
+| trimspan | extracted core alone, bias block | tt, slow, fast | 164 | 4.2 to 4.4 |
+| envelope | envelope path, four records | tt, slow, fast | 30 + 30 + 30 + 30 | 13 to 15 at trtol=7, about 27 at trtol=1 (runs v1) |
+| channel | whole channel | tt, slow, fast | 34 (54 in that run) | 41 to 44 |
+| startup | whole channel | tt, slow, fast | 40 | 43 to 44 |
+| testmode | whole channel and an idle lowpass | tt, slow, fast | 32 | 47 to 49 |
+| tone | whole channel, breakpoints of edges.inc | tt | 28 | 44 (run n4.tone.tt) |
+| decoder | shifters and trim decoder | tt, slow, fast | 3 ms at a 10 ns cap | 112 to 117 CPU-s a run |
 
 The pm bench is an AC analysis, the offset bench 40 short comparator runs and
 the ratios bench reads the netlist. `make signoff` runs `signoff/channel.toml`
-and `signoff/core.toml` side by side, the core's with three cores, one for each
-corner of its ring, and the channel's with the rest.
+and `signoff/core.toml` side by side, the core's with three jobs, one for each
+corner of its ring, and the channel's with one job for every core, so the
+machine is oversubscribed while the core's runs last and no core stands idle
+after they end. signoff starts the runs of each configuration in the order of
+its rows, so the test-mode rows stand first among the project's own rows.
 
 CI (`make check`) runs the Python tests, builds and extracts the core (`make
 layout`), and runs both configurations with every bench at its corners and
 samples and the planted faults. The clean clone of c72782f, before the core was
-drawn, passed `.ci/run` in 4,945 s and that of 257f020 in 6,610 s. No clean-clone
-run of `.ci/run` has been made with the present recipes and records, so its
-length is not known. By the counts above, with the channel, testmode and tone
-records priced at 52 CPU-s a period and idle at coeff's,
-the benches of both configurations total about 740 CPU-min, about 93 minutes on
-eight cores, inside CI's 120 minutes but well over the 30 that it aims at.
+drawn, passed `.ci/run` in 4,945 s and that of 257f020 in 6,610 s. The clean clone
+of bcf7538 ran for 6,628 s and failed on the stopped envelope and tone records
+above. Its core configuration ended after 26 minutes, and the channel's then ran
+on five jobs for the rest. By the counts above the benches of both
+configurations now total about 660 CPU-min, about 82 minutes on eight cores,
+inside CI's 120 minutes but well over the 30 that it aims at.
 
 Layout of the core
 ------------------
