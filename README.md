@@ -285,8 +285,16 @@ drawn, passed `.ci/run` in 4,945 s and that of 257f020 in 6,610 s. The clean clo
 of bcf7538 ran for 6,628 s and failed on the stopped envelope and tone records
 above. Its core configuration ended after 26 minutes, and the channel's then ran
 on five jobs for the rest. By the counts above the benches of both
-configurations now total about 660 CPU-min, about 82 minutes on eight cores,
-inside CI's 120 minutes but well over the 30 that it aims at.
+configurations now total about 660 CPU-min, about 82 minutes on eight cores.
+The clean clone of 2596519 passed `.ci/run` in 6,616 s (110 minutes), with the
+channel's configuration open only on its pending rows and the core's signed off.
+Its decks took 25% to 45% more CPU than the same decks in the run of bcf7538 and
+the single runs above (the testmode records 2,150 to 2,200 CPU-s against 1,500 to
+1,570, the envelope records 900 to 1,150 against about 770), and the three
+envelope runs, which signoff starts after the start-up, offset and current runs,
+ended last after about 70 minutes each. That leaves 10 minutes of CI's 120, far
+over the 30 that it aims at, so the next records to shorten or move are the
+envelope path's and the whole channel's.
 
 Layout of the core
 ------------------
